@@ -1,0 +1,39 @@
+# MEDRO build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETDIR   := build/netlist
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
+
+.PHONY: all setup netlist generated test run clean
+all: netlist generated
+
+setup:
+	bash scripts/setup.sh
+
+# Regenerate the generated schematic, for comparison with the committed one
+generated: build/generated/medro_sc.sch
+
+build/generated/medro_sc.sch: xschem/medro_sc.tcl
+	@mkdir -p build/generated
+	tclsh xschem/medro_sc.tcl $@
+
+netlist: $(NETLISTS)
+
+# xschem leaves the top .subckt commented out, so it is restored here for plain ngspice decks.
+# Each leaf is netlisted on its own, and the result must hold its subcircuit and end with .end.
+$(NETDIR)/%.spice: xschem/%.sch
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETDIR) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(NETDIR)/$*.raw.spice > $@.tmp
+	grep -q '^\.subckt $* ' $@.tmp && tail -n 1 $@.tmp | grep -q '^\.end$$' || { echo "bad netlist: $@"; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@ && rm -f $(NETDIR)/$*.raw.spice
+
+test: setup
+	PDK_ROOT=$(PDK_ROOT) tclsh tests/all.tcl
+
+run: setup netlist
+	PDK_ROOT=$(PDK_ROOT) tclsh tcl/medro.tcl run --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+# Loop time constant from a 4 LSB trim step, trimmed
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl medro]
+package require medro::bench
+
+set trim [medro::bench::trim_search]
+set code [dict get $trim code]
+set temp [medro::bench::setting TEMP]
+set vdd [medro::bench::setting VDD]
+
+# Step toward the middle of the range, so the step always fits
+set next [expr {$code < 32 ? $code + 4 : $code - 4}]
+set lines [medro::bench::conditions $code $temp $vdd next_code $next step_time 15u]
+lappend lines ".ic v(xosc.vctrl)=[dict get $trim vctrl_v] v(xosc.vx)=[expr {0.7 * $vdd}]" \
+    .control "tran 1n 60u 0 10n" "set wr_singlescale" "set wr_vecnames" \
+    "wrdata lock.dat v(clk_out)" .endc
+medro::bench::simulate lock $lines
+
+# Fit the period's approach to its new value
+set wave [medro::measure::read_waveform [file join [medro::bench::setting DIR] lock.dat] {time v(clk_out)}]
+set rises [medro::measure::crossings [dict get $wave time] [dict get $wave v(clk_out)] \
+    [expr {0.5 * $vdd}] rise [expr {0.1 * $vdd}]]
+set periods [medro::measure::periods $rises]
+set tau [medro::measure::time_constant [lrange $rises 1 end] $periods 15e-6 8]
+medro::bench::report [dict create tau_us [expr {1e6 * $tau}] code $code next_code $next]

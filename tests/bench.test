@@ -1,0 +1,335 @@
+# Oscillator bench tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set testFolder [file dirname [file normalize [info script]]]
+set top [file dirname $testFolder]
+lappend auto_path [file join $top tcl medro]
+package require medro::bench
+
+set cases [file join $testFolder cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] medro-bench-[pid]]
+file mkdir $scratch
+set start [pwd]
+
+# Compare numbers, or lists of numbers, within an absolute tolerance
+proc near {expected actual} {
+    lassign $expected values tolerance
+    if {[llength $actual] != [llength $values]} {
+        return 0
+    }
+    foreach value $values number $actual {
+        if {![string is double -strict $number] || abs($number - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+proc figures {figures names} {
+    lmap name $names {dict get $figures $name}
+}
+
+proc rounded {figures names} {
+    lmap name $names {format %.4f [dict get $figures $name]}
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Point the signoff settings at a folder of small files
+proc signoff_folder {name header netlist} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [write_file [file join $folder header.spice] $header]
+    set ::env(SIGNOFF_NETLIST) [write_file [file join $folder netlist.spice] $netlist]
+
+    # Start from a folder of its own, as signoff starts a command in the project root
+    file mkdir [file join $::scratch root]
+    cd [file join $::scratch root]
+    return $folder
+}
+
+proc clear_signoff {} {
+    foreach name {DIR HEADER NETLIST} {
+        unset -nocomplain ::env(SIGNOFF_$name)
+    }
+    cd $::start
+}
+
+# Stand in for the oscillator with f = gain / (fixed + code * unit), in MHz and pF
+proc die {gain fixed unit} {
+    set ::die [list $gain $fixed $unit]
+    set ::runs {}
+    rename ::medro::bench::lock_run ::savedLockRun
+    proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40}} {
+        lassign $::die gain fixed unit
+        lappend ::runs [list $code $temp $vdd $vctrl]
+        dict create f_mhz [expr {$gain / ($fixed + $code * $unit)}] \
+            vctrl_v [expr {0.6 + 0.001 * $code}]
+    }
+}
+
+proc restore {} {
+    rename ::medro::bench::lock_run {}
+    rename ::savedLockRun ::medro::bench::lock_run
+}
+
+set locked [file join $cases locked.txt]
+
+# Locked figures
+
+test lock-1 {frequency, spread and duty over the last 20 periods} -body {
+    figures [medro::bench::lock_figures $locked 1.8] {f_mhz spread_pct duty_pct}
+} -match near -result {{0.8 0.0 40.0} 1e-6}
+
+test lock-2 {supply current is averaged over whole periods and comes out positive} -body {
+    dict get [medro::bench::lock_figures $locked 1.8] idd_ua
+} -match near -result {180.0 1e-3}
+
+test lock-3 {control voltage mean and ripple over the window} -body {
+    figures [medro::bench::lock_figures $locked 1.8] {vctrl_v ripple_mv}
+} -match near -result {{0.75 10.0} 1e-6}
+
+test lock-4 {a shorter window of steady periods gives the same figures} -body {
+    figures [medro::bench::lock_figures $locked 1.8 10] {f_mhz duty_pct idd_ua vctrl_v ripple_mv}
+} -match near -result {{0.8 40.0 180.0 0.75 10.0} 1e-6}
+
+test lock-5 {a window of all 30 periods takes in the start-up} -body {
+    figures [medro::bench::lock_figures $locked 1.8 30] {f_mhz spread_pct duty_pct}
+} -match near -result {{0.8275862 17.241379 41.379310} 1e-5}
+
+test lock-6 {too few periods fail} -body {
+    medro::bench::lock_figures $locked 1.8 31
+} -returnCodes error -match glob -result {*need at least 31 periods, got 30}
+
+test lock-7 {a missing supply current column fails} -body {
+    medro::bench::lock_figures [file join $cases locked_no_supply.txt] 1.8
+} -returnCodes error -match glob -result {*locked_no_supply.txt: no column "i(vsupply)"*}
+
+# Trim fit
+
+test fit-1 {two codes, 1/f linear in the code} -body {
+    medro::bench::fit [dict create 32 1.0 42 [expr {1.0 / 1.1}]]
+} -match near -result {{0.68 0.01} 1e-9}
+
+test fit-2 {the same codes given in the other order} -body {
+    medro::bench::fit [dict create 42 [expr {1.0 / 1.1}] 32 1.0]
+} -match near -result {{0.68 0.01} 1e-9}
+
+test fit-3 {three codes by least squares} -body {
+    medro::bench::fit [dict create 33 [expr {1.0 / 1.02}] 31 [expr {1.0 / 0.99}] 32 1.0]
+} -match near -result {{0.5233333 0.015} 1e-6}
+
+test fit-4 {a flat period fails} -body {
+    medro::bench::fit {32 1.0 40 1.0}
+} -returnCodes error -result {bench: the period does not grow with the trim code}
+
+test fit-5 {a falling period fails} -body {
+    medro::bench::fit {32 1.0 40 1.1}
+} -returnCodes error -result {bench: the period does not grow with the trim code}
+
+test fit-6 {a single code fails} -body {
+    medro::bench::fit {32 1.0}
+} -returnCodes error -result {bench: a trim fit needs two different codes}
+
+# Trim search on a synthetic die
+
+test trim-1 {nominal die at 0.998 MHz keeps code 32 after two runs} -setup {
+    die 1.61676 1.1016 0.0162
+} -body {
+    set trim [medro::bench::trim_search]
+    list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
+        [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
+} -cleanup restore -result {32 {32 33} {-0.2000 0.5040 0.5040 0.9980}}
+
+test trim-2 {fast die at 1.1 MHz moves up to code 41 in three runs} -setup {
+    die 1.61524 0.95 0.0162
+} -body {
+    set trim [medro::bench::trim_search]
+    list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
+        [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
+} -cleanup restore -result {41 {32 42 41} {0.0644 0.5072 0.5072 1.0006}}
+
+test trim-3 {slow die at 0.9 MHz moves down to code 21 in three runs} -setup {
+    die 1.59156 1.25 0.0162
+} -body {
+    set trim [medro::bench::trim_search]
+    list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
+        [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
+} -cleanup restore -result {21 {32 22 21} {0.0855 0.5151 0.5151 1.0009}}
+
+test trim-4 {every run is at 27 C and 1.8 V, later runs start from the first vctrl} -setup {
+    die 1.59156 1.25 0.0162
+} -body {
+    set trim [medro::bench::trim_search]
+    list [lmap run $::runs {lrange $run 0 2}] [lmap run $::runs {format %.3f [lindex $run 3]}] \
+        [format %.3f [dict get $trim vctrl_v]]
+} -cleanup restore -result {{{32 27 1.8} {22 27 1.8} {21 27 1.8}} {0.800 0.632 0.632} 0.632}
+
+test trim-5 {a die far too fast ends on code 63 with a large error} -setup {
+    die 3.24 1.1016 0.0162
+} -body {
+    set trim [medro::bench::trim_search]
+    list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
+        [rounded $trim {error_pct half_step_pct residual_pct}]
+} -cleanup restore -result {63 {32 63} {52.6718 0.5872 52.6718}}
+
+test trim-6 {a die far too slow ends on code 0 with a large error} -setup {
+    die 0.81 1.1016 0.0162
+} -body {
+    set trim [medro::bench::trim_search]
+    list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
+        [rounded $trim {error_pct half_step_pct residual_pct}]
+} -cleanup restore -result {0 {32 0} {-26.4706 0.5328 26.4706}}
+
+test trim-7 {the real lock run is back in place} -body {
+    info args ::medro::bench::lock_run
+} -result {name code temp vdd vctrl stop}
+
+# Run conditions
+
+set fixture ".include \"[file join $top benches osc_fixture.spice]\""
+
+test conditions-1 {held supply at one code} -body {
+    medro::bench::conditions 40 27 1.8
+} -result [list {.param code=40 next_code=40 step_time=1} {.temp 27} {.param vdd=1.8} \
+    {vsupply supply_source 0 1.8} {rsupply supply_source vdd 10} $fixture]
+
+test conditions-2 {supply ramped from zero over 10 us} -body {
+    medro::bench::conditions 12 -40 1.4 ramp 10
+} -result [list {.param code=12 next_code=12 step_time=1} {.temp -40} {.param vdd=1.4} \
+    {vsupply supply_source 0 pwl(0 0 10u 1.4)} {rsupply supply_source vdd 10} $fixture]
+
+test conditions-3 {code step from 20 to 24 at 15 us} -body {
+    lrange [medro::bench::conditions 20 125 1.98 next_code 24 step_time 15u] 0 3
+} -result {{.param code=20 next_code=24 step_time=15u} {.temp 125} {.param vdd=1.98} {vsupply supply_source 0 1.98}}
+
+test conditions-4 {the fixture that the lines include exists} -body {
+    regexp {"(.*)"} [lindex [medro::bench::conditions 32 27 1.8] end] -> path
+    file isfile $path
+} -result 1
+
+# Signoff settings
+
+test setting-1 {a set variable is returned} -setup {
+    set ::env(SIGNOFF_TEMP) 27
+} -body {
+    medro::bench::setting TEMP
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+} -result 27
+
+test setting-2 {a missing variable fails with a clear message} -setup {
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+} -body {
+    medro::bench::setting TEMP
+} -returnCodes error -result {bench: SIGNOFF_TEMP is not set; run this bench through signoff}
+
+test setting-3 {an empty variable fails the same way} -setup {
+    set ::env(SIGNOFF_VDD) ""
+} -body {
+    medro::bench::setting VDD
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_VDD)
+} -returnCodes error -result {bench: SIGNOFF_VDD is not set; run this bench through signoff}
+
+# Runs of a small resistor deck
+
+set header ".param vdd=1.8\n"
+set netlist ".subckt medro_load a b\nrload a b 2k\n.ends medro_load\n"
+set control [list .control "set num_threads=1" op "let load_ua = -i(vsupply) * 1e6" \
+    {echo "load_ua = $&load_ua"} .endc]
+
+test simulate-1 {a clean run returns its log} -setup {
+    set folder [signoff_folder clean $header $netlist]
+} -body {
+    set output [medro::bench::simulate clean [list "vsupply a 0 {vdd}" "xload a 0 medro_load" {*}$control]]
+    list [regexp -line {^load_ua = (\S+)$} $output -> current] $current \
+        [expr {$output eq [read_file [file join $folder clean.log]]}]
+} -cleanup clear_signoff -match near -result {{1 900.0 1} 1e-6}
+
+test simulate-2 {the deck holds its title, the includes and the lines in order} -setup {
+    set folder [signoff_folder order $header $netlist]
+} -body {
+    medro::bench::simulate order [list "vsupply a 0 {vdd}" "xload a 0 medro_load" {*}$control]
+    set lines [split [string trim [read_file [file join $folder order.sp]]] \n]
+    list [lrange $lines 0 4] [lrange $lines 5 6] [lindex $lines end]
+} -cleanup clear_signoff -result [list [list {* MEDRO order} \
+    ".include \"[file join $scratch order header.spice]\"" \
+    ".include \"[file join $scratch order netlist.spice]\"" \
+    ".include \"[file join $top spice medro_core.spice]\"" \
+    ".include \"[file join $top spice medro_osc.spice]\""] \
+    {{vsupply a 0 {vdd}} {xload a 0 medro_load}} .end]
+
+test simulate-3 {a file that ngspice writes by a relative name lands in SIGNOFF_DIR} -setup {
+    set folder [signoff_folder relative $header $netlist]
+} -body {
+    medro::bench::simulate relative [list "vsupply a 0 {vdd}" "xload a 0 medro_load" \
+        .control "set num_threads=1" "tran 1n 20n" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata probe.dat v(a)" .endc]
+    list [file exists [file join $folder probe.dat]] \
+        [file exists [file join $scratch root probe.dat]]
+} -cleanup clear_signoff -result {1 0}
+
+test simulate-4 {an unknown subcircuit fails} -setup {
+    set folder [signoff_folder unknown $header $netlist]
+} -body {
+    medro::bench::simulate unknown [list "vsupply a 0 {vdd}" "xload a 0 medro_absent" {*}$control]
+} -cleanup clear_signoff -returnCodes error \
+    -match glob -result {bench: unknown: ngspice reported an error, see */unknown/unknown.log}
+
+test simulate-5 {a missing vector fails although ngspice exits cleanly} -setup {
+    set folder [signoff_folder vector $header $netlist]
+} -body {
+    medro::bench::simulate vector [list "vsupply a 0 {vdd}" "xload a 0 medro_load" \
+        .control "set num_threads=1" "tran 1n 20n" "wrdata vector.dat v(a) v(absent)" .endc]
+} -cleanup clear_signoff -returnCodes error \
+    -match glob -result {bench: vector: ngspice reported an error, see */vector/vector.log}
+
+test simulate-6 {a measure that finds no crossing fails} -setup {
+    set folder [signoff_folder measure $header $netlist]
+} -body {
+    medro::bench::simulate measure [list "vsupply a 0 {vdd}" "xload a 0 medro_load" \
+        .control "set num_threads=1" "tran 1n 20n" "meas tran late when v(a)=5" .endc]
+} -cleanup clear_signoff -returnCodes error \
+    -match glob -result {bench: measure: ngspice reported an error, see */measure/measure.log}
+
+test simulate-7 {a misspelled control command fails} -setup {
+    set folder [signoff_folder command $header $netlist]
+} -body {
+    medro::bench::simulate command [list "vsupply a 0 {vdd}" "xload a 0 medro_load" \
+        .control "set num_threads=1" "tran 1n 20n" "wrdat command.dat v(a)" .endc]
+} -cleanup clear_signoff -returnCodes error -match glob -result {bench: command: ngspice *}
+
+test simulate-8 {a missing netlist file fails} -setup {
+    set folder [signoff_folder absent $header $netlist]
+    set ::env(SIGNOFF_NETLIST) [file join $folder absent.spice]
+} -body {
+    medro::bench::simulate absent [list "vsupply a 0 {vdd}" {*}$control]
+} -cleanup clear_signoff -returnCodes error -match glob -result {bench: absent: ngspice *}
+
+test simulate-9 {a run outside signoff fails before ngspice starts} -setup {
+    clear_signoff
+} -body {
+    medro::bench::simulate outside {}
+} -returnCodes error -result {bench: SIGNOFF_DIR is not set; run this bench through signoff}
+
+cd $start
+file delete -force $scratch
+cleanupTests

@@ -8,8 +8,8 @@ T {Resistor array} -400 -420 0 0 0.5 0.5 {}
 T {vref = 0.7 vdd: R_D/R_T = 7/3, 1.84 uA at 1.8 V} 0 -250 0 0 0.2 0.2 {}
 T {R_H: 4.3 uA at vx = 1.26 V} 300 -250 0 0 0.2 0.2 {}
 T {R_G: I_G/I_H = 0.6, where the two TC1 cancel in I_H - I_G} 300 -220 0 0 0.2 0.2 {}
-T {R_B: k'-generator, sets I_B and gm7} 0 50 0 0 0.2 0.2 {}
-T {R_C = (1 + C_L/C_C)/gm7, same type as R_B} 0 80 0 0 0.2 0.2 {}
+T {R_B L=1720 (about 560k): I_B = 0.45 uA and V_ov16 near 0.25 V at tt} 0 50 0 0 0.2 0.2 {}
+T {R_C/R_B from Low-voltage Tracking RC Compensated OTA, section 3.3, eq. 3.15 with PMOS M15/M16/M7: (1 + C_L/C_C) / (2 (1/sqrt(S15) - 1/sqrt(S16)) sqrt(S7 I7/I_B)). S15 = 1/13, S16 = 4/13, S7 = 3, I7/I_B = 6 give gm7 R_B = 2 x 1.80 x 4.24 = 15.3. C_L 1.6 pF, C_C 1.0 pF give 0.17. R_C is drawn at 0.29 (L=500), which puts the zero below the load pole and buys phase against the R_C C_1 pole at rc_a. Both are res_high_po, so the ratio holds at every corner.} 0 80 0 0 0.2 0.2 {}
 T {end dummies, body at vss} 600 50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -360 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -380 -330 0 0 {name=p2 lab=vss}
@@ -34,11 +34,11 @@ C {sky130_fd_pr/res_high_po.sym} 450 -160 0 0 {name=RH W=1 L=900 model=res_high_
 C {devices/lab_pin.sym} 450 -190 0 1 {name=l9 lab=vx}
 C {devices/lab_pin.sym} 450 -130 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 430 -160 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=RB W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=RB W=1 L=1720 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l12 lab=rb_top}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l13 lab=rb_bot}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 160 0 0 {name=RC W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 160 0 0 {name=RC W=1 L=278 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 150 130 0 1 {name=l15 lab=rc_a}
 C {devices/lab_pin.sym} 150 190 0 1 {name=l16 lab=rc_b}
 C {devices/lab_pin.sym} 130 160 0 0 {name=l17 lab=vss}
@@ -50,3 +50,10 @@ C {sky130_fd_pr/res_high_po.sym} 750 160 0 0 {name=RDUM2 W=1 L=20 model=res_high
 C {devices/lab_pin.sym} 750 130 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 750 190 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 730 160 0 0 {name=l23 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=CREF1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l30 lab=vref}
+C {devices/lab_pin.sym} 0 -310 0 1 {name=l31 lab=vss}
+T {C_REF 8 pF in two parts: holds vref against the input pair's kick from vx} 20 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -340 0 0 {name=CREF2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 150 -370 0 1 {name=l32 lab=vref}
+C {devices/lab_pin.sym} 150 -310 0 1 {name=l33 lab=vss}

@@ -5,10 +5,10 @@
 # binary-weighted array of repeated unit MIMs, so every trim bit has its own
 # mismatch draws. Run it from the project root after changing a size here.
 
-set unitSide 2.7
-set fixedSide 23.3
+set unitSide 2.57
+set fixedSide 23.8
 set intSide 35
-set intCount 4
+set intCount 12
 
 set lines {}
 proc emit {text} { lappend ::lines $text }
@@ -43,9 +43,15 @@ foreach port {vdd vss vx vctrl phi1 phi1b phi2 phi2b trim5 trim4 trim3 trim2 tri
 }
 
 # Integrating capacitor, bottom plate on the driven vctrl side
-note -300 -640 "C_int: 10 pF sets ripple and loop tau; bottom plate on vctrl keeps its substrate load off vx"
+note -300 -640 "C_int: 30 pF holds the loop tau near 3 periods or more; bottom plate on vctrl keeps its substrate load off vx"
 for {set i 0} {$i < $intCount} {incr i} {
     mim CINT$i [expr {-300 + 150 * $i}] -560 vx vctrl $intSide $intSide
+}
+
+# Shunt capacitance on vx, so a dump moves vx and vctrl by tens of millivolts, not hundreds
+note -300 -860 "C_VX: 10 pF to vss against the 1.6 pF of a dumping half"
+for {set i 0} {$i < 4} {incr i} {
+    mim CVX$i [expr {-300 + 150 * $i}] -800 vx vss $intSide $intSide
 }
 
 # Sampling halves: A dumps on phi1, B on phi2
@@ -53,15 +59,15 @@ set row -380
 foreach half {A B} dump {1 2} charge {2 1} {
     set top top$half
     note -300 [expr {$row - 60}] "Half $half: precharged to vdd on phi$charge, dumped into vx on phi$dump"
-    note -300 [expr {$row - 40}] "W/L 2/0.35 lvt: at least 7 tau per phase at ss, -40 C, 1.4 V; NMOS half cancels charge"
-    fet pfet pfet_01v8_lvt MD${half}P -300 $row vx phi${dump}b $top vdd 2 0.35
-    fet nfet nfet_01v8 MD${half}N -150 $row vx phi${dump} $top vss 1 0.15
-    note 0 [expr {$row - 40}] "Precharge to vdd, full gate drive"
-    fet pfet pfet_01v8 MC${half} 0 $row $top phi${charge}b vdd vdd 2 0.15
-    note 150 [expr {$row - 40}] "Fixed part of C_S, 1.10 pF"
+    note -300 [expr {$row - 40}] "lvt W/L 4/1: at least 7 tau a phase at ss, -40 C, 1.4 V; L=1 holds its leakage from the precharged half well under 1% of I_SC at ff, 125 C"
+    fet pfet pfet_01v8_lvt MD${half}P -300 $row vx phi${dump}b $top vdd 4 1
+    fet nfet nfet_01v8 MD${half}N -150 $row vx phi${dump} $top vss 1 0.5
+    note 0 [expr {$row - 40}] "Precharge to vdd, full gate drive; L=0.5 for leakage at 125 C"
+    fet pfet pfet_01v8 MC${half} 0 $row $top phi${charge}b vdd vdd 4 0.5
+    note 150 [expr {$row - 40}] "Fixed part of C_S, 1.15 pF"
     mim CF${half} 150 $row $top vss $fixedSide $fixedSide
 
-    # Trim array: bit k switches 2^k unit caps of 16 fF
+    # Trim array: bit k switches 2^k unit caps of 15 fF, 0.9% of C_S at code 32
     set x 300
     for {set bit 0} {$bit < 6} {incr bit} {
         set bottom bot${half}$bit

@@ -13,8 +13,8 @@ namespace eval ::medro::bench {
     variable trimVdd 1.8
     variable midCode 32
 
-    # One trim LSB as a share of C_S at code 32: 16.2 fF against 1.62 pF in each half
-    variable unitShare 0.0100
+    # One trim LSB as a share of C_S at code 32: 14.8 fF against 1.65 pF in each half
+    variable unitShare 0.0090
 
     # Periods that a locked figure averages
     variable periodCount 20
@@ -143,8 +143,8 @@ proc ::medro::bench::lock_figures {path vdd {count {}}} {
 # Run the oscillator from a warm start and measure it once locked
 proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40}} {
     set lines [conditions $code $temp $vdd]
-    lappend lines ".ic v(xosc.vctrl)=$vctrl v(xosc.vx)=[expr {0.7 * $vdd}]" \
-        .control "tran 1n ${stop}u 0 10n" \
+    lappend lines ".ic v(xosc.vctrl)=$vctrl v(xosc.xrelax.vgate)=$vctrl v(xosc.vx)=[expr {0.7 * $vdd}]" \
+        .control "tran 0.5n ${stop}u 0 2n" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $name.dat v(clk_out) v(xosc.vctrl) i(vsupply)" .endc
     simulate $name $lines

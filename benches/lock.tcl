@@ -8,18 +8,31 @@ set code [dict get $trim code]
 set temp [medro::bench::setting TEMP]
 set vdd [medro::bench::setting VDD]
 
-# Step toward the middle of the range, so the step always fits
-set next [expr {$code < 32 ? $code + 4 : $code - 4}]
+# Step within the code's own range, toward its middle, so no step crosses the range boundary
+if {$code < 32} {
+    set next [expr {$code + 4 < 32 ? $code + 4 : $code - 4}]
+} else {
+    set next [expr {$code - 4 >= 32 ? $code - 4 : $code + 4}]
+}
 set lines [medro::bench::conditions $code $temp $vdd next_code $next step_time 15u]
 lappend lines ".ic v(xosc.vctrl)=[dict get $trim vctrl_v] v(xosc.xrelax.vgate)=[dict get $trim vctrl_v] v(xosc.vx)=[expr {0.7 * $vdd}]" \
     .control "tran 0.5n 60u 0 2n" "set wr_singlescale" "set wr_vecnames" \
     "wrdata lock.dat v(clk_out)" .endc
 medro::bench::simulate lock $lines
 
-# Fit the period's approach to its new value
+# Take periods at both edges, since the loop settles within a few periods
 set wave [medro::measure::read_waveform [file join [medro::bench::setting DIR] lock.dat] {time v(clk_out)}]
-set rises [medro::measure::crossings [dict get $wave time] [dict get $wave v(clk_out)] \
-    [expr {0.5 * $vdd}] rise [expr {0.1 * $vdd}]]
-set periods [medro::measure::periods $rises]
-set tau [medro::measure::time_constant [lrange $rises 1 end] $periods 15e-6 8]
+set samples {}
+foreach edge {rise fall} {
+    set crossings [medro::measure::crossings [dict get $wave time] [dict get $wave v(clk_out)] \
+        [expr {0.5 * $vdd}] $edge [expr {0.1 * $vdd}]]
+    foreach end [lrange $crossings 1 end] period [medro::measure::periods $crossings] {
+        lappend samples [list $end $period]
+    }
+}
+set samples [lsort -real -index 0 $samples]
+
+# Fit the period's approach to its new value
+set tau [medro::measure::time_constant [lmap sample $samples {lindex $sample 0}] \
+    [lmap sample $samples {lindex $sample 1}] 15e-6 16]
 medro::bench::report [dict create tau_us [expr {1e6 * $tau}] code $code next_code $next]

@@ -11,10 +11,10 @@ rsupply supply_source vdd 10
 .include osc_fixture.spice
 
 * Start near lock to save run time
-.ic v(xosc.vctrl)=0.75 v(xosc.xrelax.vgate)=0.75 v(xosc.vx)={0.7*vdd}
+.ic v(xosc.vctrl)=0.84 v(xosc.xrelax.vgate)=0.84 v(xosc.vx)={0.7*vdd}
 
 .control
-tran 0.5n 40u 0 2n
+tran 0.5n 70u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat v(clk_out) v(xosc.vctrl) i(vsupply)

@@ -38,6 +38,8 @@ proc ::medro::write_deck {path corner settings kit bench} {
     set lines [list "* medro run at corner $corner"]
     lappend lines {*}[medro::kit::model_lines $kit [dict get $settings process] \
         [dict get $settings res] [dict get $settings cap]]
+    # Use the solver options of signoff/medro.toml, so both runs integrate alike
+    lappend lines ".option method=gear reltol=1e-4"
     lappend lines ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]"
     foreach file [lsort [glob -nocomplain -directory [file join $top build netlist] *.spice]] {
         lappend lines ".include [file normalize $file]"

@@ -73,19 +73,27 @@ proc clear_signoff {} {
 }
 
 # Stand in for the oscillator with f = gain / (fixed + code * unit), in MHz and pF
-proc die {gain fixed unit} {
+# The search's first guess uses the design's unit share and range ratio, so each stand-in
+# die gives the search its own share and ratio while it runs (default: a linear DAC).
+proc die {gain fixed unit {share 0.0100} {ratio 1.0}} {
     set ::die [list $gain $fixed $unit]
     set ::runs {}
+    set ::savedShare $::medro::bench::unitShare
+    set ::savedRatio $::medro::bench::upperRatio
+    set ::medro::bench::unitShare $share
+    set ::medro::bench::upperRatio $ratio
     rename ::medro::bench::lock_run ::savedLockRun
     proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40}} {
         lassign $::die gain fixed unit
         lappend ::runs [list $code $temp $vdd $vctrl]
-        dict create f_mhz [expr {$gain / ($fixed + $code * $unit)}] \
+        dict create f_mhz [expr {$gain / ($fixed + [medro::bench::position $code] * $unit)}] \
             vctrl_v [expr {0.6 + 0.001 * $code}]
     }
 }
 
 proc restore {} {
+    set ::medro::bench::unitShare $::savedShare
+    set ::medro::bench::upperRatio $::savedRatio
     rename ::medro::bench::lock_run {}
     rename ::savedLockRun ::medro::bench::lock_run
 }
@@ -124,17 +132,40 @@ test lock-7 {a missing supply current column fails} -body {
 
 # Trim fit
 
-test fit-1 {two codes, 1/f linear in the code} -body {
+proc linear {} {
+    set ::savedRatio $::medro::bench::upperRatio
+    set ::medro::bench::upperRatio 1.0
+}
+
+proc unlinear {} {
+    set ::medro::bench::upperRatio $::savedRatio
+}
+
+test fit-1 {two codes, 1/f linear in the code} -setup linear -body {
     medro::bench::fit [dict create 32 1.0 42 [expr {1.0 / 1.1}]]
-} -match near -result {{0.68 0.01} 1e-9}
+} -cleanup unlinear -match near -result {{0.68 0.01} 1e-9}
 
-test fit-2 {the same codes given in the other order} -body {
+test fit-2 {the same codes given in the other order} -setup linear -body {
     medro::bench::fit [dict create 42 [expr {1.0 / 1.1}] 32 1.0]
-} -match near -result {{0.68 0.01} 1e-9}
+} -cleanup unlinear -match near -result {{0.68 0.01} 1e-9}
 
-test fit-3 {three codes by least squares} -body {
+test fit-3 {three codes by least squares} -setup linear -body {
     medro::bench::fit [dict create 33 [expr {1.0 / 1.02}] 31 [expr {1.0 / 0.99}] 32 1.0]
-} -match near -result {{0.5233333 0.015} 1e-6}
+} -cleanup unlinear -match near -result {{0.5233333 0.015} 1e-6}
+
+test fit-7 {above code 32 each code counts 1.4 low-range units} -setup {
+    set ::savedRatio $::medro::bench::upperRatio
+    set ::medro::bench::upperRatio 1.4
+} -body {
+    medro::bench::fit [dict create 40 [expr {1.0 / 1.112}] 20 [expr {1.0 / 0.88}]]
+} -cleanup unlinear -match near -result {{0.68 0.01} 1e-9}
+
+test fit-8 {codes map to low-range units, and only codes above 32 are stretched} -setup {
+    set ::savedRatio $::medro::bench::upperRatio
+    set ::medro::bench::upperRatio 1.4
+} -body {
+    lmap code {0 31 32 33 63} {format %.2f [medro::bench::position $code]}
+} -cleanup unlinear -result {0.00 31.00 32.00 33.40 75.40}
 
 test fit-4 {a flat period fails} -body {
     medro::bench::fit {32 1.0 40 1.0}
@@ -150,13 +181,13 @@ test fit-6 {a single code fails} -body {
 
 # Trim search on a synthetic die
 
-test trim-1 {nominal die at 0.998 MHz keeps code 32 after two runs} -setup {
+test trim-1 {nominal die at 0.998 MHz keeps code 32, checked against two low-range codes} -setup {
     die 1.61676 1.1016 0.0162
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {32 {32 33} {-0.2000 0.5040 0.5040 0.9980}}
+} -cleanup restore -result {32 {32 31 28} {-0.2000 0.5040 0.5040 0.9980}}
 
 test trim-2 {fast die at 1.1 MHz moves up to code 41 in three runs} -setup {
     die 1.61524 0.95 0.0162
@@ -166,13 +197,21 @@ test trim-2 {fast die at 1.1 MHz moves up to code 41 in three runs} -setup {
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
 } -cleanup restore -result {41 {32 42 41} {0.0644 0.5072 0.5072 1.0006}}
 
-test trim-3 {slow die at 0.9 MHz moves down to code 21 in three runs} -setup {
+test trim-2b {fast die on a two-range DAC lands in the upper range with its larger step} -setup {
+    die 1.61524 0.95 0.0162 0.011 1.4
+} -body {
+    set trim [medro::bench::trim_search]
+    list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
+        [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
+} -cleanup restore -result {38 {32 38} {0.6706 0.7217 0.7217 1.0067}}
+
+test trim-3 {slow die at 0.9 MHz moves down to code 21, fitted on low-range codes only} -setup {
     die 1.59156 1.25 0.0162
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {21 {32 22 21} {0.0855 0.5151 0.5151 1.0009}}
+} -cleanup restore -result {21 {32 22 25 21} {0.0855 0.5151 0.5151 1.0009}}
 
 test trim-4 {every run is at 27 C and 1.8 V, later runs start from the first vctrl} -setup {
     die 1.59156 1.25 0.0162
@@ -180,7 +219,7 @@ test trim-4 {every run is at 27 C and 1.8 V, later runs start from the first vct
     set trim [medro::bench::trim_search]
     list [lmap run $::runs {lrange $run 0 2}] [lmap run $::runs {format %.3f [lindex $run 3]}] \
         [format %.3f [dict get $trim vctrl_v]]
-} -cleanup restore -result {{{32 27 1.8} {22 27 1.8} {21 27 1.8}} {0.800 0.632 0.632} 0.632}
+} -cleanup restore -result {{{32 27 1.8} {22 27 1.8} {25 27 1.8} {21 27 1.8}} {0.800 0.632 0.632 0.632} 0.632}
 
 test trim-5 {a die far too fast ends on code 63 with a large error} -setup {
     die 3.24 1.1016 0.0162
@@ -196,7 +235,7 @@ test trim-6 {a die far too slow ends on code 0 with a large error} -setup {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct}]
-} -cleanup restore -result {0 {32 0} {-26.4706 0.5328 26.4706}}
+} -cleanup restore -result {0 {32 0 3} {-26.4706 0.5328 26.4706}}
 
 test trim-7 {the real lock run is back in place} -body {
     info args ::medro::bench::lock_run

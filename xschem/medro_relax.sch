@@ -14,9 +14,9 @@ C {devices/iopin.sym} -380 -210 0 0 {name=p6 lab=osc}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MVI W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=ndi}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vgate}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=ndeg}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-T {L=8: lock near 0.75 V, K about 7.5 MHz/V} 40 -150 0 0 0.2 0.2 {}
+T {L=8 with 100 k in its source: lock near 0.82 V} 40 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -200 0 0 {name=MPD W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -230 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 240 -200 0 0 {name=l6 lab=ndi}
@@ -44,9 +44,9 @@ T {discharge switch} 1080 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MNS W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l21 lab=nsnk}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l22 lab=vgate}
-C {devices/lab_pin.sym} 1320 -170 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l23 lab=sdeg}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l24 lab=vss}
-T {-I, same size as MVI} 1340 -150 0 0 0.2 0.2 {}
+T {-I, same size and source resistor as MVI} 1340 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 20 0 0 {name=CR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -10 0 1 {name=l25 lab=ramp}
 C {devices/lab_pin.sym} 0 50 0 1 {name=l26 lab=vss}
@@ -139,3 +139,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -200 60 0 0 {name=CF model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} -200 30 0 1 {name=l93 lab=vgate}
 C {devices/lab_pin.sym} -200 90 0 1 {name=l94 lab=vss}
 T {C_F 1.85 pF: keeps the dump steps on vctrl out of the V-to-I} -180 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -300 0 0 {name=RS1 W=1 L=307 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -330 0 1 {name=l95 lab=ndeg}
+C {devices/lab_pin.sym} -200 -270 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} -220 -300 0 0 {name=l97 lab=vss}
+T {R_S 100 k: the V-to-I gain no longer follows the device's inversion level, so the loop tau stays within 2 to 6 us over the corners} -180 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RS2 W=1 L=307 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -330 0 1 {name=l98 lab=sdeg}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l100 lab=vss}
+T {R_S of the -I sink, matched to RS1} 1520 -300 0 0 0.2 0.2 {}

@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # Switched-capacitor network generator
 #
-# Types out xschem/medro_sc.sch: two sampling halves, each a fixed MIM plus a
-# binary-weighted array of repeated unit MIMs, so every trim bit has its own
+# Types out xschem/medro_sc.sch: two sampling halves, each a fixed MIM plus
+# binary-weighted arrays of repeated unit MIMs, so every trim bit has its own
 # mismatch draws. Run it from the project root after changing a size here.
 
-set unitSide 2.57
-set fixedSide 23.8
+set lowSide 2.14
+set highSide 2.88
+set fixedSide 24.44
 set intSide 35
 set intCount 12
 
@@ -59,28 +60,51 @@ set row -380
 foreach half {A B} dump {1 2} charge {2 1} {
     set top top$half
     note -300 [expr {$row - 60}] "Half $half: precharged to vdd on phi$charge, dumped into vx on phi$dump"
-    note -300 [expr {$row - 40}] "lvt W/L 4/1: at least 7 tau a phase at ss, -40 C, 1.4 V; L=1 holds its leakage from the precharged half well under 1% of I_SC at ff, 125 C"
-    fet pfet pfet_01v8_lvt MD${half}P -300 $row vx phi${dump}b $top vdd 4 1
-    fet nfet nfet_01v8 MD${half}N -150 $row vx phi${dump} $top vss 1 0.5
+    note -300 [expr {$row - 40}] "lvt W/L 2/1: over 10 tau a phase at ss, -40 C, 1.4 V"
+    note -300 [expr {$row - 20}] "NMOS half of equal gate area, so the two channel charges scale together with vdd"
+    fet pfet pfet_01v8_lvt MD${half}P -300 $row vx phi${dump}b $top vdd 2 1
+    fet nfet nfet_01v8 MD${half}N -150 $row vx phi${dump} $top vss 4 0.5
     note 0 [expr {$row - 40}] "Precharge to vdd, full gate drive; L=0.5 for leakage at 125 C"
     fet pfet pfet_01v8 MC${half} 0 $row $top phi${charge}b vdd vdd 4 0.5
-    note 150 [expr {$row - 40}] "Fixed part of C_S, 1.15 pF"
+    note 150 [expr {$row - 40}] "Fixed part of C_S, 1.21 pF"
     mim CF${half} 150 $row $top vss $fixedSide $fixedSide
 
-    # Trim array: bit k switches 2^k unit caps of 15 fF, 0.9% of C_S at code 32
+    # Trim arrays: trim5 low selects the 10.5 fF unit, trim5 high adds 32 of those units
+    # and selects the 18.4 fF unit, so the steps above code 32 are 1.76 times larger
+    note 300 [expr {$row + 40}] "Low range: bit k adds 2^k units of 10.5 fF while trim5 is low, 0.65% of C_S at code 32"
+    note 300 [expr {$row + 60}] "High range: trim5 adds 32 low units and bit k adds 2^k units of 18.4 fF"
+    note 300 [expr {$row + 80}] "Series NMOS pairs make the AND of a bit and its range; W/L 1/0.15 each, Ron under 10 k at ss"
+    note 300 [expr {$row + 100}] "A deselected group has its bottom plate tied to the top plate by parallel PMOS, so it neither floats nor adds charge"
     set x 300
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set bottom bot${half}$bit
-        set width [expr {$bit == 5 ? 2 : ($bit == 4 ? 1 : 0.5)}]
-        note $x [expr {$row + 60}] "bit $bit switch, Ron well under 10 k at ss"
-        fet nfet nfet_01v8 MT${half}$bit $x [expr {$row + 120}] $bottom trim$bit vss vss $width 0.15
-        for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
-            mim CU${half}${bit}_$unit [expr {$x + 60 + 40 * ($unit % 16)}] [expr {$row + 240 + 80 * ($unit / 16)}] $top $bottom $unitSide $unitSide
+    foreach range {L H} select {trim5b trim5} side [list $lowSide $highSide] {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set bottom bot${half}$range$bit
+            fet nfet nfet_01v8 MT${half}$range${bit}a $x [expr {$row + 160}] $bottom trim$bit mid${half}$range$bit vss 1 0.15
+            fet nfet nfet_01v8 MT${half}$range${bit}b $x [expr {$row + 240}] mid${half}$range$bit $select vss vss 1 0.15
+            fet pfet pfet_01v8 MP${half}$range${bit}a [expr {$x + 60}] [expr {$row + 160}] $top trim$bit $bottom vdd 0.42 0.5
+            fet pfet pfet_01v8 MP${half}$range${bit}b [expr {$x + 60}] [expr {$row + 240}] $top $select $bottom vdd 0.42 0.5
+            for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
+                mim CU${half}$range${bit}_$unit [expr {$x + 120 + 40 * ($unit % 16)}] \
+                    [expr {$row + 360 + 80 * ($unit / 16)}] $top $bottom $side $side
+            }
+            incr x [expr {$bit < 4 ? 210 + 40 * (1 << $bit) : 810}]
         }
-        incr x [expr {$bit < 4 ? 150 + 40 * (1 << $bit) : 750}]
     }
-    incr row 700
+
+    # Range base: 32 low units, on while trim5 is high
+    fet nfet nfet_01v8 MT${half}base $x [expr {$row + 160}] bot${half}base trim5 vss vss 2 0.15
+    fet pfet pfet_01v8 MP${half}base [expr {$x + 60}] [expr {$row + 160}] $top trim5 bot${half}base vdd 0.42 0.5
+    for {set unit 0} {$unit < 32} {incr unit} {
+        mim CU${half}base_$unit [expr {$x + 120 + 40 * ($unit % 16)}] \
+            [expr {$row + 360 + 80 * ($unit / 16)}] $top bot${half}base $lowSide $lowSide
+    }
+    incr row 900
 }
+
+# Range select inverter
+note -300 [expr {$row - 40}] "trim5b for the low range, minimum devices"
+fet pfet pfet_01v8 MRP -300 $row trim5b trim5 vdd vdd 0.42 0.15
+fet nfet nfet_01v8 MRN -150 $row trim5b trim5 vss vss 0.42 0.15
 
 # Write to the given path, or beside this script
 set path [lindex $argv 0]

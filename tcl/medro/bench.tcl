@@ -13,11 +13,17 @@ namespace eval ::medro::bench {
     variable trimVdd 1.8
     variable midCode 32
 
-    # One trim LSB as a share of C_S at code 32: 14.8 fF against 1.65 pF in each half
-    variable unitShare 0.0090
+    # One low-range trim LSB as a share of C_S at code 32: 10.5 fF against 1.56 pF in
+    # each half. Above code 32 the unit is 18.4 fF, 1.76 times the low one.
+    variable unitShare 0.00673
+    variable upperRatio 1.76
 
-    # Periods that a locked figure averages
+    # Periods that a locked figure averages, and lock runs that one trim search may take
     variable periodCount 20
+    variable trimRuns 5
+
+    # Spread below which a record counts as locked
+    variable settledSpread 0.05
 }
 
 # Read one variable that signoff sets for a command bench
@@ -140,22 +146,58 @@ proc ::medro::bench::lock_figures {path vdd {count {}}} {
         ripple_mv [expr {1e3 * ($high - $low)}]
 }
 
-# Run the oscillator from a warm start and measure it once locked
-proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40}} {
-    set lines [conditions $code $temp $vdd]
-    lappend lines ".ic v(xosc.vctrl)=$vctrl v(xosc.xrelax.vgate)=$vctrl v(xosc.vx)=[expr {0.7 * $vdd}]" \
-        .control "tran 0.5n ${stop}u 0 2n" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $name.dat v(clk_out) v(xosc.vctrl) i(vsupply)" .endc
-    simulate $name $lines
-    set figures [lock_figures [file join [setting DIR] $name.dat] $vdd]
-    puts "  code $code, $temp C, $vdd V: [format %.5f [dict get $figures f_mhz]] MHz"
+# Run the oscillator from a warm start and measure it once locked. A record whose
+# last periods still drift is run once more from the control voltage it reached.
+proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.83} {stop 40}} {
+    variable settledSpread
+    foreach attempt {1 2} {
+        set lines [conditions $code $temp $vdd]
+        lappend lines ".ic v(xosc.vctrl)=$vctrl v(xosc.xrelax.vgate)=$vctrl v(xosc.vx)=[expr {0.7 * $vdd}]" \
+            .control "tran 0.5n ${stop}u 0 2n" \
+            "set wr_singlescale" "set wr_vecnames" \
+            "wrdata $name.dat v(clk_out) v(xosc.vctrl) i(vsupply)" .endc
+        simulate $name $lines
+        set figures [lock_figures [file join [setting DIR] $name.dat] $vdd]
+        puts "  code $code, $temp C, $vdd V: [format %.5f [dict get $figures f_mhz]] MHz,\
+            spread [format %.3f [dict get $figures spread_pct]] %"
+        if {[dict get $figures spread_pct] <= $settledSpread} {
+            break
+        }
+        set vctrl [format %.4f [dict get $figures vctrl_v]]
+    }
     return $figures
 }
 
 # Clamp a code to the 6-bit range
 proc ::medro::bench::clamp {code} {
     expr {max(0, min(63, $code))}
+}
+
+# Position of a code on the capacitance scale, in low-range units
+proc ::medro::bench::position {code} {
+    variable midCode
+    variable upperRatio
+    if {$code <= $midCode} {
+        return [expr {double($code)}]
+    }
+    expr {$midCode + ($code - $midCode) * $upperRatio}
+}
+
+# Frequency that the fit predicts at a code
+proc ::medro::bench::predict {offset slope code} {
+    expr {1.0 / ($offset + $slope * [position $code])}
+}
+
+# Range of a code: trim5 switches between two unit arrays
+proc ::medro::bench::range_of {code} {
+    expr {$code < $::medro::bench::midCode ? "low" : "high"}
+}
+
+# Measured codes that lie in the same range as a code
+proc ::medro::bench::in_range {measured code} {
+    dict filter $measured script {key value} {
+        expr {[range_of $key] eq [range_of $code]}
+    }
 }
 
 # Search the trim code at 27 C and 1.8 V, computing it from the mid-code run
@@ -165,6 +207,7 @@ proc ::medro::bench::trim_search {} {
     variable trimVdd
     variable midCode
     variable unitShare
+    variable trimRuns
 
     set measured [dict create]
     set run [lock_run trim$midCode $midCode $trimTemp $trimVdd]
@@ -172,21 +215,39 @@ proc ::medro::bench::trim_search {} {
     set vctrl [dict get $run vctrl_v]
     dict set measured $midCode $middle
 
-    # Predict from the design's unit share, 1/f being linear in the code
-    set first [clamp [expr {round($midCode + ($middle / $targetMhz - 1.0) / $unitShare)}]]
-    if {$first == $midCode} {
-        set first [expr {$midCode + 1}]
-    }
-    dict set measured $first [dict get [lock_run trim$first $first $trimTemp $trimVdd $vctrl] f_mhz]
-
-    # Fit the two runs and confirm the fitted code
-    lassign [fit $measured] offset slope
-    set chosen [clamp [expr {round((1.0 / $targetMhz - $offset) / $slope)}]]
-    if {![dict exists $measured $chosen]} {
-        dict set measured $chosen [dict get [lock_run trim$chosen $chosen $trimTemp $trimVdd $vctrl] f_mhz]
+    # Predict from the design's unit share, 1/f being linear in the capacitance
+    set slope [expr {$unitShare / $middle}]
+    set offset [expr {1.0 / $middle - $slope * [position $midCode]}]
+    set guess [best $offset $slope]
+    if {$guess == $midCode} {
+        set guess [expr {$midCode - 1}]
     }
 
-    # Express every code as its error, with neighbours from the fit
+    # Fit only codes of one range, since the boundary between the arrays is not a unit step
+    while {[dict size $measured] < $trimRuns} {
+        if {![dict exists $measured $guess]} {
+            dict set measured $guess [dict get [lock_run trim$guess $guess $trimTemp $trimVdd $vctrl] f_mhz]
+            continue
+        }
+        set local [in_range $measured $guess]
+        if {[dict size $local] < 2} {
+            set guess [partner $guess]
+            continue
+        }
+        lassign [fit $local] offset slope
+        set next [best $offset $slope]
+        if {[dict exists $measured $next]} {
+            break
+        }
+        set guess $next
+    }
+
+    # Choose the measured code nearest the target, with neighbours from its range's fit
+    set chosen [nearest $measured]
+    set local [in_range $measured $chosen]
+    if {[dict size $local] >= 2} {
+        lassign [fit $local] offset slope
+    }
     set errors [dict create]
     foreach code [list [expr {$chosen - 1}] $chosen [expr {$chosen + 1}]] {
         if {$code < 0 || $code > 63} {
@@ -195,7 +256,7 @@ proc ::medro::bench::trim_search {} {
         if {[dict exists $measured $code]} {
             set frequency [dict get $measured $code]
         } else {
-            set frequency [expr {1.0 / ($offset + $slope * $code)}]
+            set frequency [predict $offset $slope $code]
         }
         dict set errors $code [expr {100.0 * ($frequency / $targetMhz - 1.0)}]
     }
@@ -206,23 +267,61 @@ proc ::medro::bench::trim_search {} {
         vctrl_v $vctrl
 }
 
-# Fit 1/f = offset + slope * code through the measured codes
+# A second code in the same range, three codes toward the middle of that range
+proc ::medro::bench::partner {code} {
+    variable midCode
+    if {[range_of $code] eq "low"} {
+        return [expr {$code + 3 < $midCode ? $code + 3 : $code - 3}]
+    }
+    expr {$code - 3 >= $midCode ? $code - 3 : $code + 3}
+}
+
+# Measured code whose frequency lies nearest the target
+proc ::medro::bench::nearest {measured} {
+    variable targetMhz
+    set chosen {}
+    set least Inf
+    dict for {code frequency} $measured {
+        if {abs($frequency - $targetMhz) < $least} {
+            set least [expr {abs($frequency - $targetMhz)}]
+            set chosen $code
+        }
+    }
+    return $chosen
+}
+
+# Code whose predicted frequency lies nearest the target
+proc ::medro::bench::best {offset slope} {
+    variable targetMhz
+    set chosen 0
+    set least Inf
+    for {set code 0} {$code < 64} {incr code} {
+        set distance [expr {abs([predict $offset $slope $code] - $targetMhz)}]
+        if {$distance < $least} {
+            set least $distance
+            set chosen $code
+        }
+    }
+    return $chosen
+}
+
+# Fit 1/f = offset + slope * position through the measured codes
 proc ::medro::bench::fit {measured} {
-    set codes [dict keys $measured]
-    set count [llength $codes]
-    set sumCode 0.0
+    set count [dict size $measured]
+    set sumPosition 0.0
     set sumPeriod 0.0
     dict for {code frequency} $measured {
-        set sumCode [expr {$sumCode + $code}]
+        set sumPosition [expr {$sumPosition + [position $code]}]
         set sumPeriod [expr {$sumPeriod + 1.0 / $frequency}]
     }
-    set meanCode [expr {$sumCode / $count}]
+    set meanPosition [expr {$sumPosition / $count}]
     set meanPeriod [expr {$sumPeriod / $count}]
     set numerator 0.0
     set denominator 0.0
     dict for {code frequency} $measured {
-        set numerator [expr {$numerator + ($code - $meanCode) * (1.0 / $frequency - $meanPeriod)}]
-        set denominator [expr {$denominator + ($code - $meanCode) ** 2}]
+        set offset [expr {[position $code] - $meanPosition}]
+        set numerator [expr {$numerator + $offset * (1.0 / $frequency - $meanPeriod)}]
+        set denominator [expr {$denominator + $offset ** 2}]
     }
     if {$denominator == 0.0} {
         error "bench: a trim fit needs two different codes"
@@ -231,7 +330,7 @@ proc ::medro::bench::fit {measured} {
     if {$slope <= 0.0} {
         error "bench: the period does not grow with the trim code"
     }
-    list [expr {$meanPeriod - $slope * $meanCode}] $slope
+    list [expr {$meanPeriod - $slope * $meanPosition}] $slope
 }
 
 # Print figures as name = value lines for signoff

@@ -44,8 +44,10 @@ column names the sign-off row or bench that covers the case, or the part that wi
    * - 5
      - Trim DAC. A linear 6-bit C-DAC over 1.8:1 has steps of 1.24% at the slow end.
      - Breaks osc_typ or trim_residual
-     - Span sized from the range bench's measured ss and ff figures, code 100000 centred
-       near 1.00 MHz at tt, binary steps kept
+     - The span was sized from the range bench's measured ss and ff figures. The process
+       span is lopsided (about 0.80 to 1.30 of typical), so trim5 also selects a 1.76 times
+       larger unit for the lower five bits above code 32, with binary steps within each range
+       and code 100000 near 1.00 MHz at tt
      - osc_typ, trim_range, trim_residual (see case 9)
    * - 6
      - Temperature at ff, -40 C, 1.4 V with minimum-width resistors. The poly CD shift
@@ -59,7 +61,9 @@ column names the sign-off row or bench that covers the case, or the part that wi
      - C_int against ripple, loop and start-up. One switched capacitor needs 16 to 19 pF
        for 100 mV of ripple, which makes tau 8 us and start-up 47 to 53 us at ss.
      - Breaks startup at ss, leaves fll_tau near its limit
-     - Two sampling halves dumped on alternate half periods, C_int of 10 pF
+     - Two sampling halves dumped on alternate half periods. C_int of 10 pF then proved too
+       small (the loop ran faster than one period and fell into a limit cycle), so C_int is
+       30 pF with a 10 pF shunt on vx and a degenerated V-to-I
      - startup and fll_tau at every corner, ripple_mv from osc
    * - 8
      - Sign-off time. About 243 full lock transients, plus faults, against a 30 minute aim.
@@ -72,8 +76,10 @@ column names the sign-off row or bench that covers the case, or the part that wi
        C_S, so the error after trim can reach 0.6%. A single die per corner can hide this.
      - Breaks trim_residual on some dies
      - trim reports as residual_pct the larger of the error at the chosen code and half
-       the larger step to its neighbours, so the row bounds every die at that corner
-     - trim_residual; a segmented DAC is the remedy if the measured span needs it
+       the larger step to its neighbours, so the row bounds every die at that code. The
+       two-range DAC of case 5 keeps that under 0.5% where each corner trims; its largest
+       step, just above code 32, is still about 1.1%
+     - trim_residual
    * - 10
      - The temperature retune has no defined direction, base or end stops, so 1 - 2 can
        wrap to code 63.

@@ -8,10 +8,10 @@ T {Tracking-compensated OTA} -400 -520 0 0 0.5 0.5 {}
 T {W/L 16/8: weak inversion for gm, area for offset} -60 -120 0 0 0.2 0.2 {}
 T {lvt W/L 7.5/5: headroom at ss, L for first-stage gain} -60 -440 0 0 0.2 0.2 {}
 T {6x NMOS unit: tail 6 I_B} -60 120 0 0 0.2 0.2 {}
-T {lvt W/L 16/2, same type as M15/M16: gm7 tracks 1/R_B} 560 -440 0 0 0.2 0.2 {}
+T {lvt W/L 8/1, same type as M15/M16: gm7 tracks 1/R_B; L=1 keeps the R_C C_1 pole above the unity-gain frequency} 560 -440 0 0 0.2 0.2 {}
 T {Same current density as M3/M4, so rc_a rests at the mirror's own level and the systematic offset stays in the microvolts.} 560 -410 0 0 0.2 0.2 {}
 T {16x NMOS unit: sink 16 I_B, so a 0.9 pC dump into vx is absorbed within 150 ns} 560 120 0 0 0.2 0.2 {}
-T {C_C about 1 pF, with R_C in medro_rarray} 960 -120 0 0 0.2 0.2 {}
+T {C_C 1.5 pF, with R_C in medro_rarray} 960 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -460 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -380 -430 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -380 -400 0 0 {name=p3 lab=inp}

@@ -9,7 +9,7 @@ T {vref = 0.7 vdd: R_D/R_T = 7/3, 1.84 uA at 1.8 V} 0 -250 0 0 0.2 0.2 {}
 T {R_H: 4.3 uA at vx = 1.26 V} 300 -250 0 0 0.2 0.2 {}
 T {R_G: I_G/I_H = 0.6, where the two TC1 cancel in I_H - I_G} 300 -220 0 0 0.2 0.2 {}
 T {R_B L=1720 (about 560k): I_B = 0.45 uA and V_ov16 near 0.25 V at tt} 0 50 0 0 0.2 0.2 {}
-T {R_C/R_B from Low-voltage Tracking RC Compensated OTA, section 3.3, eq. 3.15 with PMOS M15/M16/M7: (1 + C_L/C_C) / (2 (1/sqrt(S15) - 1/sqrt(S16)) sqrt(S7 I7/I_B)). S15 = 1/13, S16 = 4/13, S7 = 3, I7/I_B = 6 give gm7 R_B = 2 x 1.80 x 4.24 = 15.3. C_L 1.6 pF, C_C 1.0 pF give 0.17. R_C is drawn at 0.29 (L=500), which puts the zero below the load pole and buys phase against the R_C C_1 pole at rc_a. Both are res_high_po, so the ratio holds at every corner.} 0 80 0 0 0.2 0.2 {}
+T {R_C/R_B from Low-voltage Tracking RC Compensated OTA, section 3.3, eq. 3.15, with PMOS M15/M16/M7: (1 + C_L/C_C) / (2 (1/sqrt(S15) - 1/sqrt(S16)) sqrt(S7 I7/I_B)). S15 = 1/13, S16 = 4/13, S7 = 8, I7/I_B = 16 give gm7 R_B = 2 x 1.80 x 11.3 = 40.8. The real load (C_int 30 pF in series with C_VX and a dumping half) is about 8.4 pF and C_C is 1.5 pF, so R_C/R_B = 6.6 / 40.8 = 0.162 and R_C = 91 k (L=278). Both are res_high_po, so the ratio holds at every corner.} 150 80 0 0 0.2 0.2 {}
 T {end dummies, body at vss} 600 50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -360 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -380 -330 0 0 {name=p2 lab=vss}

@@ -5,11 +5,11 @@
 # binary-weighted arrays of repeated unit MIMs, so every trim bit has its own
 # mismatch draws. Run it from the project root after changing a size here.
 
-set lowSide 2.14
-set highSide 2.88
-set fixedSide 24.44
+set lowSide 2.18
+set highSide 2.79
+set fixedSide 24.92
 set intSide 35
-set intCount 12
+set intCount 8
 
 set lines {}
 proc emit {text} { lappend ::lines $text }
@@ -44,7 +44,7 @@ foreach port {vdd vss vx vctrl phi1 phi1b phi2 phi2b trim5 trim4 trim3 trim2 tri
 }
 
 # Integrating capacitor, bottom plate on the driven vctrl side
-note -300 -640 "C_int: 30 pF holds the loop tau near 3 periods or more; bottom plate on vctrl keeps its substrate load off vx"
+note -300 -640 "C_int: 20 pF holds the loop tau near 2 periods or more; bottom plate on vctrl keeps its substrate load off vx"
 for {set i 0} {$i < $intCount} {incr i} {
     mim CINT$i [expr {-300 + 150 * $i}] -560 vx vctrl $intSide $intSide
 }
@@ -66,23 +66,21 @@ foreach half {A B} dump {1 2} charge {2 1} {
     fet nfet nfet_01v8 MD${half}N -150 $row vx phi${dump} $top vss 4 0.5
     note 0 [expr {$row - 40}] "Precharge to vdd, full gate drive; L=0.5 for leakage at 125 C"
     fet pfet pfet_01v8 MC${half} 0 $row $top phi${charge}b vdd vdd 4 0.5
-    note 150 [expr {$row - 40}] "Fixed part of C_S, 1.21 pF"
+    note 150 [expr {$row - 40}] "Fixed part of C_S, 1.26 pF"
     mim CF${half} 150 $row $top vss $fixedSide $fixedSide
 
-    # Trim arrays: trim5 low selects the 10.5 fF unit, trim5 high adds 32 of those units
-    # and selects the 18.4 fF unit, so the steps above code 32 are 1.76 times larger
-    note 300 [expr {$row + 40}] "Low range: bit k adds 2^k units of 10.5 fF while trim5 is low, 0.65% of C_S at code 32"
-    note 300 [expr {$row + 60}] "High range: trim5 adds 32 low units and bit k adds 2^k units of 18.4 fF"
-    note 300 [expr {$row + 80}] "Series NMOS pairs make the AND of a bit and its range; W/L 1/0.15 each, Ron under 10 k at ss"
-    note 300 [expr {$row + 100}] "A deselected group has its bottom plate tied to the top plate by parallel PMOS, so it neither floats nor adds charge"
+    # Trim arrays: trim5 low selects the 10.9 fF unit, trim5 high adds 32 of those units
+    # and selects the 17.3 fF unit, so the steps above code 32 are 1.6 times larger
+    note 300 [expr {$row + 40}] "Low range: bit k adds 2^k units of 10.9 fF while trim5 is low, 0.66% of C_S at code 32"
+    note 300 [expr {$row + 60}] "High range: trim5 adds 32 low units and bit k adds 2^k units of 17.3 fF"
+    note 300 [expr {$row + 80}] "Series NMOS pairs make the AND of a bit and its range; minimum W keeps the junction that a deselected group adds to the top plate small"
+    note 300 [expr {$row + 100}] "A deselected group floats behind its off NMOS and adds only its junction in series with the units"
     set x 300
     foreach range {L H} select {trim5b trim5} side [list $lowSide $highSide] {
         for {set bit 0} {$bit < 5} {incr bit} {
             set bottom bot${half}$range$bit
-            fet nfet nfet_01v8 MT${half}$range${bit}a $x [expr {$row + 160}] $bottom trim$bit mid${half}$range$bit vss 1 0.15
-            fet nfet nfet_01v8 MT${half}$range${bit}b $x [expr {$row + 240}] mid${half}$range$bit $select vss vss 1 0.15
-            fet pfet pfet_01v8 MP${half}$range${bit}a [expr {$x + 60}] [expr {$row + 160}] $top trim$bit $bottom vdd 0.42 0.5
-            fet pfet pfet_01v8 MP${half}$range${bit}b [expr {$x + 60}] [expr {$row + 240}] $top $select $bottom vdd 0.42 0.5
+            fet nfet nfet_01v8 MT${half}$range${bit}a $x [expr {$row + 160}] $bottom trim$bit mid${half}$range$bit vss 0.42 0.15
+            fet nfet nfet_01v8 MT${half}$range${bit}b $x [expr {$row + 240}] mid${half}$range$bit $select vss vss 0.42 0.15
             for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
                 mim CU${half}$range${bit}_$unit [expr {$x + 120 + 40 * ($unit % 16)}] \
                     [expr {$row + 360 + 80 * ($unit / 16)}] $top $bottom $side $side
@@ -93,7 +91,6 @@ foreach half {A B} dump {1 2} charge {2 1} {
 
     # Range base: 32 low units, on while trim5 is high
     fet nfet nfet_01v8 MT${half}base $x [expr {$row + 160}] bot${half}base trim5 vss vss 2 0.15
-    fet pfet pfet_01v8 MP${half}base [expr {$x + 60}] [expr {$row + 160}] $top trim5 bot${half}base vdd 0.42 0.5
     for {set unit 0} {$unit < 32} {incr unit} {
         mim CU${half}base_$unit [expr {$x + 120 + 40 * ($unit % 16)}] \
             [expr {$row + 360 + 80 * ($unit / 16)}] $top bot${half}base $lowSide $lowSide

@@ -13,10 +13,10 @@ namespace eval ::medro::bench {
     variable trimVdd 1.8
     variable midCode 32
 
-    # One low-range trim LSB as a share of C_S at code 32: 10.5 fF against 1.56 pF in
-    # each half. Above code 32 the unit is 18.4 fF, 1.76 times the low one.
-    variable unitShare 0.00673
-    variable upperRatio 1.76
+    # One low-range trim LSB as a share of C_S at code 32: 10.9 fF against 1.61 pF in
+    # each half. Above code 32 the unit is 17.3 fF, 1.6 times the low one.
+    variable unitShare 0.00664
+    variable upperRatio 1.60
 
     # Periods that a locked figure averages, and lock runs that one trim search may take
     variable periodCount 20

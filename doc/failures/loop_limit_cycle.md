@@ -11,5 +11,6 @@ period exceeds one period's worth, with the delay of the core's input filter and
 does not settle to a single period.
 
 ## Fix
-C_int is 30 pF, which puts tau near 2 to 4 us over the corners, several periods, and still
-under the specification's 10 us.
+C_int was raised to 30 pF, and later set to 20 pF once the V-to-I was degenerated (see
+loop_speed.md), which holds tau at a few periods at every corner and under the
+specification's 10 us.

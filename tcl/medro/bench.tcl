@@ -168,11 +168,6 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.83} {stop 40}} {
     return $figures
 }
 
-# Clamp a code to the 6-bit range
-proc ::medro::bench::clamp {code} {
-    expr {max(0, min(63, $code))}
-}
-
 # Position of a code on the capacitance scale, in low-range units
 proc ::medro::bench::position {code} {
     variable midCode

@@ -9,11 +9,7 @@ set temp [medro::bench::setting TEMP]
 set vdd [medro::bench::setting VDD]
 
 # Step within the code's own range, toward its middle, so no step crosses the range boundary
-if {$code < 32} {
-    set next [expr {$code + 4 < 32 ? $code + 4 : $code - 4}]
-} else {
-    set next [expr {$code - 4 >= 32 ? $code - 4 : $code + 4}]
-}
+set next [medro::bench::partner $code 4]
 set lines [medro::bench::conditions $code $temp $vdd next_code $next step_time 15u]
 lappend lines ".ic v(xosc.vctrl)=[dict get $trim vctrl_v] v(xosc.xrelax.vgate)=[dict get $trim vctrl_v] v(xosc.vx)=[expr {0.7 * $vdd}]" \
     .control "tran 0.5n 60u 0 2n" "set wr_singlescale" "set wr_vecnames" \

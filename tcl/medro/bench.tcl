@@ -262,13 +262,13 @@ proc ::medro::bench::trim_search {} {
         vctrl_v $vctrl
 }
 
-# A second code in the same range, three codes toward the middle of that range
-proc ::medro::bench::partner {code} {
+# Another code in the same range, a distance away toward the middle of that range
+proc ::medro::bench::partner {code {distance 3}} {
     variable midCode
     if {[range_of $code] eq "low"} {
-        return [expr {$code + 3 < $midCode ? $code + 3 : $code - 3}]
+        return [expr {$code + $distance < $midCode ? $code + $distance : $code - $distance}]
     }
-    expr {$code - 3 >= $midCode ? $code - 3 : $code + 3}
+    expr {$code - $distance >= $midCode ? $code - $distance : $code + $distance}
 }
 
 # Measured code whose frequency lies nearest the target

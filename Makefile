@@ -5,7 +5,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated test run clean
+.PHONY: all setup netlist generated layout test run clean
 all: netlist generated
 
 setup:
@@ -28,6 +28,13 @@ $(NETDIR)/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(NETDIR)/$*.raw.spice > $@.tmp
 	grep -q '^\.subckt $* ' $@.tmp && tail -n 1 $@.tmp | grep -q '^\.end$$' || { echo "bad netlist: $@"; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@ && rm -f $(NETDIR)/$*.raw.spice
+
+# Draw the core's cells with Magic's own device generators into build/layout/
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS ?= medro_ota
+layout:
+	@mkdir -p build/layout
+	LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/medro_core.tcl < /dev/null
 
 test: setup
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/all.tcl

@@ -11,12 +11,12 @@ all: netlist generated
 setup:
 	bash scripts/setup.sh
 
-# Regenerate the generated schematic, for comparison with the committed one
-generated: build/generated/medro_sc.sch
+# Regenerate the generated schematics, for comparison with the committed ones
+generated: build/generated/medro_sc.sch build/generated/medro_rarray.sch
 
-build/generated/medro_sc.sch: xschem/medro_sc.tcl
+build/generated/%.sch: xschem/%.tcl
 	@mkdir -p build/generated
-	tclsh xschem/medro_sc.tcl $@
+	tclsh $< $@
 
 netlist: $(NETLISTS)
 

@@ -1,5 +1,6 @@
 # MEDRO build
 PDK_ROOT ?= /opt/pdk
+CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -33,7 +34,7 @@ test: setup
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/all.tcl
 
 run: setup netlist
-	PDK_ROOT=$(PDK_ROOT) tclsh tcl/medro.tcl run --corner tt
+	signoff sim signoff/medro.toml osc --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 # Package index for medro
 
 package ifneeded medro::measure 1.0 [list source [file join $dir measure.tcl]]
-package ifneeded medro::kit 1.0 [list source [file join $dir kit.tcl]]
 package ifneeded medro::bench 1.0 [list source [file join $dir bench.tcl]]

@@ -6,7 +6,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated test run clean
+.PHONY: all setup netlist generated test run crossings clean
 all: netlist generated
 
 setup:
@@ -35,6 +35,10 @@ test: setup
 
 run: setup netlist
 	signoff sim signoff/medro.toml osc --corner $(CORNER)
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: setup netlist
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -1,22 +1,23 @@
 # MEDRO build
 PDK_ROOT ?= /opt/pdk
+CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated layout test run clean
+.PHONY: all setup netlist generated layout test run crossings clean
 all: netlist generated
 
 setup:
 	bash scripts/setup.sh
 
-# Regenerate the generated schematic, for comparison with the committed one
-generated: build/generated/medro_sc.sch
+# Regenerate the generated schematics, for comparison with the committed ones
+generated: build/generated/medro_sc.sch build/generated/medro_rarray.sch
 
-build/generated/medro_sc.sch: xschem/medro_sc.tcl
+build/generated/%.sch: xschem/%.tcl
 	@mkdir -p build/generated
-	tclsh xschem/medro_sc.tcl $@
+	tclsh $< $@
 
 netlist: $(NETLISTS)
 
@@ -40,7 +41,11 @@ test: setup
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/all.tcl
 
 run: setup netlist
-	PDK_ROOT=$(PDK_ROOT) tclsh tcl/medro.tcl run --corner tt
+	signoff sim signoff/medro.toml osc --corner $(CORNER)
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: setup netlist
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -33,6 +33,12 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc pin {name layer x y {size 0.2}} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -40,14 +46,16 @@ proc pin {name layer x y {size 0.2}} {
     port make
 }
 
-# Draw a generator's device in a cell of its own and place its centre on (x, y)
+# Draw a generator's device in a cell of its own and place its centre on (x, y).
+# A cell already drawn under that name is placed again.
 proc place {name type params x y} {
-    set parent [cellname list self]
-    set cell ${parent}_$name
-    cellname create $cell
-    pushstack $cell
-    sky130::${type}_draw $params
-    popstack
+    set cell ${::top}_$name
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        cellname create $cell
+        pushstack $cell
+        sky130::${type}_draw $params
+        popstack
+    }
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     getcell $cell child 0 0
 }
@@ -105,14 +113,18 @@ proc ringbus {dev side {x1 {}} {x2 {}}} {
 }
 
 proc newcell {name} {
-    load $name
+    set ::top $name
+    load $::top
     select top cell
     erase *
     box values 0 0 0 0
 }
 
+# Write the GDS before the DRC run: a DRC check leaves Magic's derived layers in a
+# state in which the GDS loses the high-poly implant of all but one strip in a row.
 proc finish {name} {
     global outdir
+    gds write $outdir/$name.gds
     select top cell
     drc style drc(full)
     drc check
@@ -120,7 +132,6 @@ proc finish {name} {
     set errors [drc listall count total]
     puts "$name: Magic DRC errors $errors"
     if {$errors > 0} {set ::failed 1}
-    gds write $outdir/$name.gds
 }
 
 # ------------------------------------------------------------------------------------
@@ -245,6 +256,228 @@ proc draw_ota {} {
     pin rc_b m4 $xc $yc 1.0
 
     finish medro_ota
+}
+
+# ------------------------------------------------------------------------------------
+# Resistor array
+
+# Unit strips: generator, parameters, width, head centre and head edge from the centre
+set strip(high) {sky130_fd_pr__res_high_po_1p41 {l 96.5 guard 0} 1.41 49.25 50.3}
+set strip(generic) {sky130_fd_pr__res_generic_po {w 1 l 100 guard 0} 1.0 51.08 52.13}
+
+# Place a row of n strips of one type centred on (x, y), drawn by one call of the
+# generator. Magic derives the high-poly implant across neighbouring strips, and
+# strips placed one by one leave it in the parent, where a GDS read back loses it.
+proc striprow {name type n x y pitch} {
+    global strip
+    lassign $strip($type) device params width head edge
+    place $name $device [dict merge [sky130::${device}_defaults] $params \
+        [list nx $n res_spacing [expr {$pitch - $width}]]] $x $y
+    set xs {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend xs [expr {$x + ($k - ($n - 1) / 2.0) * $pitch}]
+    }
+    return [dict create y $y xs $xs heads [lrepeat $n $head] edge $edge]
+}
+
+# Levels beyond the heads: 1 is the second-metal track, 2 the third-metal track,
+# 3 and on the second-metal rails that carry the terminals out
+proc level {row end k} {
+    set sign [expr {$end eq "top" ? 1 : -1}]
+    set off [expr {$k == 1 ? 1.0 : 2.2 + 1.2 * ($k - 2)}]
+    expr {[dict get $row y] + $sign * ([dict get $row edge] + $off)}
+}
+
+proc head {row k end} {
+    set sign [expr {$end eq "top" ? 1 : -1}]
+    list [lindex [dict get $row xs] $k] [expr {[dict get $row y] + $sign * [lindex [dict get $row heads] $k]}]
+}
+
+proc xpos {row k} { lindex [dict get $row xs] $k }
+
+proc stack {x y layer} {
+    via1 $x $y
+    if {$layer eq "m3"} {via2 $x $y}
+}
+
+proc wirewidth {layer} { expr {$layer eq "m3" ? 0.4 : 0.32} }
+
+# Join two strips' heads at one end over the track of that layer
+proc jump {row i j end layer} {
+    set yt [level $row $end [expr {$layer eq "m3" ? 2 : 1}]]
+    foreach k [list $i $j] {
+        lassign [head $row $k $end] x y
+        stack $x $y $layer
+        vwire $layer $x $y $yt [wirewidth $layer]
+    }
+    hwire $layer [xpos $row $i] [xpos $row $j] $yt [wirewidth $layer]
+}
+
+# Join strips in series in the order given, the first pair at the top
+proc chain {row order layer} {
+    set end top
+    for {set k 1} {$k < [llength $order]} {incr k} {
+        jump $row [lindex $order [expr {$k - 1}]] [lindex $order $k] $end $layer
+        set end [expr {$end eq "top" ? "bottom" : "top"}]
+    }
+}
+
+# Take a free head out to rail k, and run that rail from the strip to x
+proc drop {row i end layer k x} {
+    lassign [head $row $i $end] xh yh
+    set yr [level $row $end $k]
+    stack $xh $yh $layer
+    vwire $layer $xh $yh $yr [wirewidth $layer]
+    if {$layer eq "m3"} {via2 $xh $yr}
+    hwire m2 $xh $x $yr
+}
+
+# Short a dummy's two heads on first metal, outside the row
+proc dummy {row i side} {
+    lassign [head $row $i top] x yt
+    lassign [head $row $i bottom] x yb
+    set xo [expr {$x + $side * 1.3}]
+    hwire m1 $x $xo $yt 0.4
+    vwire m1 $xo $yb $yt 0.4
+    hwire m1 $x $xo $yb 0.4
+}
+
+# Substrate tap strip with first metal on it
+proc ptap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.1}] [expr {$x2 - 0.2}] [expr {$y + 0.1}]
+    rect li [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.1}] [expr {$x2 - 0.3}] [expr {$y + 0.1}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+}
+
+# Positions in 0 .. n-1 not in a list
+proc others {n used} {
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        if {$k ni $used} {lappend out $k}
+    }
+    return $out
+}
+
+proc draw_rarray {} {
+    newcell medro_rarray
+    set pitch 2.5
+    set xvss -73.0
+    set xvdd -74.5
+    set xref 73.0
+    set xvss2 74.5
+    set xvx 76.0
+
+    # row A: R_T (12) and R_D (28) interleaved symmetrically, a dummy at each end
+    set rt {3 6 10 13 16 19 22 25 28 31 35 38}
+    set rd [lreverse [lrange [others 41 $rt] 1 end]]
+    set a [striprow rowa high 42 0 118 $pitch]
+    chain $a $rt m2
+    chain $a $rd m3
+    drop $a [lindex $rd end] bottom m2 3 $xvss
+    drop $a 0 bottom m2 3 $xvss
+    dummy $a 0 -1
+    drop $a [lindex $rt 0] bottom m2 4 $xvdd
+    drop $a [lindex $rt end] bottom m2 4 $xref
+    drop $a [lindex $rd 0] bottom m2 4 $xref
+    drop $a 41 bottom m2 3 $xvss2
+    dummy $a 41 1
+
+    # rows B: R_G (41 generic) over R_H (13 high), both on the axis of row A
+    set g [striprow rowg generic 43 0 0 $pitch]
+    chain $g [lrange [others 42 {}] 1 end] m2
+    drop $g 1 bottom m2 3 $xvdd
+    drop $g 0 bottom m3 4 $xvss
+    dummy $g 0 -1
+    drop $g 42 bottom m2 3 $xvss2
+    dummy $g 42 1
+    drop $g 41 top m2 3 $xvx
+
+    set h [striprow rowh high 15 0 -118 $pitch]
+    chain $h [lrange [others 14 {}] 1 end] m2
+    drop $h 1 bottom m2 3 $xvss
+    drop $h 0 bottom m2 3 $xvss
+    dummy $h 0 -1
+    drop $h 14 bottom m2 3 $xvss2
+    dummy $h 14 1
+    drop $h 13 top m2 3 $xvx
+
+    # substrate tap under the R_H row
+    set ytap [expr {[level $h bottom 5] - 0.2}]
+    ptap [expr {[xpos $h 0] + 1.0}] [expr {[xpos $h 14] - 1.0}] $ytap
+    hwire m1 $xvss $xvss2 $ytap 0.4
+
+    # row C: R_B (25) beside R_C (4)
+    set xc0 80.0
+    set c [striprow rowc high 31 [expr {$xc0 + 15 * $pitch}] 118 $pitch]
+    set rb {}
+    for {set k 1} {$k <= 25} {incr k} {lappend rb $k}
+    chain $c $rb m2
+    chain $c {26 27 28 29} m2
+    set xcend [expr {[xpos $c 30] + 1.5}]
+    set xcvss [expr {[xpos $c 30] + 3.0}]
+    drop $c 0 bottom m2 3 $xvss2
+    dummy $c 0 -1
+    drop $c 1 bottom m2 4 [expr {[xpos $c 0] - 1.5}]
+    drop $c 25 top m2 3 $xcend
+    drop $c 26 bottom m2 5 $xcend
+    drop $c 29 bottom m2 4 $xcend
+    drop $c 30 bottom m2 3 $xcvss
+    dummy $c 30 1
+
+    # C_REF: four MIM units in a column under row C, top plates on vref, bottom plates
+    # joined on fourth metal through their own side contacts
+    set xm [expr {$xvx + 18.5}]
+    set ytop [expr {[level $c bottom 5] - 2.0 - 15.2}]
+    set ym {}
+    for {set k 0} {$k < 4} {incr k} {
+        set yk [expr {$ytop - $k * 32.0}]
+        place cref sky130_fd_pr__cap_mim_m3_1 [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}] $xm $yk
+        lappend ym $yk
+    }
+    set ylow [expr {[lindex $ym end] - 17.0}]
+    set xtop [expr {$xm - 0.73}]
+    set xbot [expr {$xm + 15.67}]
+    vwire m4 $xtop [lindex $ym end] [lindex $ym 0] 2.0
+    vwire m4 $xbot $ylow [lindex $ym 0] 0.48
+
+    # straps
+    set ya [level $a bottom 3]
+    vwire m3 $xvss $ytap $ya 0.4
+    vwire m3 $xvdd [level $g bottom 3] [level $a bottom 4] 0.4
+    vwire m3 $xref [lindex $ym 0] [level $a bottom 4] 0.4
+    vwire m3 $xvss2 $ytap $ya 0.4
+    vwire m3 $xvx [level $h top 3] [level $g top 3] 0.4
+    vwire m3 $xcvss [lindex $ym 0] [level $c bottom 3] 0.4
+    foreach {x y} [list $xvss $ya $xvss [level $g bottom 4] $xvss [level $h bottom 3] $xvss $ytap \
+                       $xvdd [level $a bottom 4] $xvdd [level $g bottom 3] \
+                       $xref [level $a bottom 4] \
+                       $xvss2 $ya $xvss2 [level $g bottom 3] $xvss2 [level $h bottom 3] $xvss2 $ytap \
+                       $xvx [level $g top 3] $xvx [level $h top 3] \
+                       $xcvss [level $c bottom 3]] {
+        via2 $x $y
+    }
+    via1 $xvss $ytap
+    via1 $xvss2 $ytap
+    via3 $xref [lindex $ym 0]
+    hwire m4 $xref $xtop [lindex $ym 0] 1.0
+    via3 $xvss2 $ylow
+    hwire m4 $xvss2 $xbot $ylow 1.0
+    via3 $xcvss [lindex $ym 0]
+    hwire m4 $xbot $xcvss [lindex $ym 0] 1.0
+
+    # ports
+    pin vss m3 $xvss 0
+    pin vdd m3 $xvdd 0
+    pin vref m3 $xref [expr {[lindex $ym 0] + 5.0}]
+    pin vx m3 $xvx 0
+    pin rb_top m2 [expr {[xpos $c 0] - 1.5}] [level $c bottom 4]
+    pin rb_bot m2 $xcend [level $c top 3]
+    pin rc_a m2 $xcend [level $c bottom 5]
+    pin rc_b m2 $xcend [level $c bottom 4]
+
+    finish medro_rarray
 }
 
 set cells {medro_ota}

@@ -313,13 +313,15 @@ proc jump {row i j end layer} {
     hwire $layer [xpos $row $i] [xpos $row $j] $yt [wirewidth $layer]
 }
 
-# Join strips in series in the order given, the first pair at the top
+# Join strips in series in the order given, the first pair at the top, and return
+# the end at which the last strip is free (the first is free at the bottom)
 proc chain {row order layer} {
     set end top
     for {set k 1} {$k < [llength $order]} {incr k} {
         jump $row [lindex $order [expr {$k - 1}]] [lindex $order $k] $end $layer
         set end [expr {$end eq "top" ? "bottom" : "top"}]
     }
+    return $end
 }
 
 # Take a free head out to rail k, and run that rail from the strip to x
@@ -373,14 +375,14 @@ proc draw_rarray {} {
     set rt {3 6 10 13 16 19 22 25 28 31 35 38}
     set rd [lreverse [lrange [others 41 $rt] 1 end]]
     set a [striprow rowa high 42 0 118 $pitch]
-    chain $a $rt m2
-    chain $a $rd m3
-    drop $a [lindex $rd end] bottom m2 3 $xvss
+    set tend [chain $a $rt m2]
+    set dend [chain $a $rd m3]
+    drop $a [lindex $rd end] $dend m3 3 $xvss
     drop $a 0 bottom m2 3 $xvss
     dummy $a 0 -1
     drop $a [lindex $rt 0] bottom m2 4 $xvdd
-    drop $a [lindex $rt end] bottom m2 4 $xref
-    drop $a [lindex $rd 0] bottom m2 4 $xref
+    drop $a [lindex $rt end] $tend m2 4 $xref
+    drop $a [lindex $rd 0] bottom m3 4 $xref
     drop $a 41 bottom m2 3 $xvss2
     dummy $a 41 1
 
@@ -444,15 +446,15 @@ proc draw_rarray {} {
 
     # straps
     set ya [level $a bottom 3]
-    vwire m3 $xvss $ytap $ya 0.4
+    vwire m3 $xvss $ytap [level $a $dend 3] 0.4
     vwire m3 $xvdd [level $g bottom 3] [level $a bottom 4] 0.4
-    vwire m3 $xref [lindex $ym 0] [level $a bottom 4] 0.4
+    vwire m3 $xref [lindex $ym 0] [level $a $tend 4] 0.4
     vwire m3 $xvss2 $ytap $ya 0.4
     vwire m3 $xvx [level $h top 3] [level $g top 3] 0.4
     vwire m3 $xcvss [lindex $ym 0] [level $c bottom 3] 0.4
-    foreach {x y} [list $xvss $ya $xvss [level $g bottom 4] $xvss [level $h bottom 3] $xvss $ytap \
+    foreach {x y} [list $xvss $ya $xvss [level $a $dend 3] $xvss [level $g bottom 4] $xvss [level $h bottom 3] $xvss $ytap \
                        $xvdd [level $a bottom 4] $xvdd [level $g bottom 3] \
-                       $xref [level $a bottom 4] \
+                       $xref [level $a bottom 4] $xref [level $a $tend 4] \
                        $xvss2 $ya $xvss2 [level $g bottom 3] $xvss2 [level $h bottom 3] $xvss2 $ytap \
                        $xvx [level $g top 3] $xvx [level $h top 3] \
                        $xcvss [level $c bottom 3]] {

@@ -6,7 +6,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated layout test run crossings clean
+.PHONY: all setup netlist generated layout layout-png test run crossings clean
 all: netlist generated
 
 setup:
@@ -32,10 +32,14 @@ $(NETDIR)/%.spice: xschem/%.sch
 
 # Draw the core's cells with Magic's own device generators into build/layout/
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS ?= medro_ota
+LAYOUT_CELLS ?= medro_ota medro_rarray
 layout:
 	@mkdir -p build/layout
 	LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/medro_core.tcl < /dev/null
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout doc/medro_core.png
 
 test: setup
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/all.tcl

@@ -266,8 +266,7 @@ set strip(high) {sky130_fd_pr__res_high_po_1p41 {l 96.5 guard 0} 1.41 49.25 50.3
 set strip(generic) {sky130_fd_pr__res_generic_po {w 1 l 100 guard 0} 1.0 51.08 52.13}
 
 # Place a row of n strips of one type centred on (x, y), drawn by one call of the
-# generator. Magic derives the high-poly implant across neighbouring strips, and
-# strips placed one by one leave it in the parent, where a GDS read back loses it.
+# generator
 proc striprow {name type n x y pitch} {
     global strip
     lassign $strip($type) device params width head edge
@@ -278,6 +277,24 @@ proc striprow {name type n x y pitch} {
         lappend xs [expr {$x + ($k - ($n - 1) / 2.0) * $pitch}]
     }
     return [dict create y $y xs $xs heads [lrepeat $n $head] edge $edge]
+}
+
+# Place a row of strips of mixed types, one a position, centred on (x, y)
+proc mixedrow {types x y pitch} {
+    global strip
+    set n [llength $types]
+    set xs {}
+    set heads {}
+    set edge 0
+    for {set k 0} {$k < $n} {incr k} {
+        lassign $strip([lindex $types $k]) device params width head e
+        set xk [expr {$x + ($k - ($n - 1) / 2.0) * $pitch}]
+        place [lindex $types $k] $device [dict merge [sky130::${device}_defaults] $params] $xk $y
+        lappend xs $xk
+        lappend heads $head
+        set edge [expr {max($edge, $e)}]
+    }
+    return [dict create y $y xs $xs heads $heads edge $edge]
 }
 
 # Levels beyond the heads: 1 is the second-metal track, 2 the third-metal track,
@@ -369,7 +386,6 @@ proc draw_rarray {} {
     set xvdd -74.5
     set xref 73.0
     set xvss2 74.5
-    set xvx 76.0
 
     # row A: R_T (12) and R_D (28) interleaved symmetrically, a dummy at each end
     set rt {3 6 10 13 16 19 22 25 28 31 35 38}
@@ -386,28 +402,31 @@ proc draw_rarray {} {
     drop $a 41 bottom m2 3 $xvss2
     dummy $a 41 1
 
-    # rows B: R_G (41 generic) over R_H (13 high), both on the axis of row A
-    set g [striprow rowg generic 43 0 0 $pitch]
-    chain $g [lrange [others 42 {}] 1 end] m2
-    drop $g 1 bottom m2 3 $xvdd
-    drop $g 0 bottom m3 4 $xvss
-    dummy $g 0 -1
-    drop $g 42 bottom m2 3 $xvss2
-    dummy $g 42 1
-    drop $g 41 top m2 3 $xvx
+    # row B: R_H (13 high) spread symmetrically through R_G (41 generic), a dummy of
+    # each type at the ends
+    set rh {3 7 11 15 19 23 27 32 36 40 44 48 52}
+    set rg [lrange [others 55 $rh] 1 end]
+    set types [list generic]
+    for {set k 1} {$k < 55} {incr k} {
+        lappend types [expr {$k in $rh ? "high" : "generic"}]
+    }
+    lappend types high
+    set b [mixedrow $types 0 0 $pitch]
+    set gend [chain $b $rg m2]
+    set hend [chain $b $rh m3]
+    drop $b [lindex $rg 0] bottom m2 3 $xvdd
+    drop $b [lindex $rh 0] bottom m3 4 $xvss
+    drop $b 0 bottom m3 4 $xvss
+    dummy $b 0 -1
+    drop $b 55 bottom m2 4 $xvss2
+    dummy $b 55 1
+    set xvx [expr {[xpos $b 55] + 3.0}]
+    drop $b [lindex $rg end] $gend m2 3 $xvx
+    drop $b [lindex $rh end] $hend m3 3 $xvx
 
-    set h [striprow rowh high 15 0 -118 $pitch]
-    chain $h [lrange [others 14 {}] 1 end] m2
-    drop $h 1 bottom m2 3 $xvss
-    drop $h 0 bottom m2 3 $xvss
-    dummy $h 0 -1
-    drop $h 14 bottom m2 3 $xvss2
-    dummy $h 14 1
-    drop $h 13 top m2 3 $xvx
-
-    # substrate tap under the R_H row
-    set ytap [expr {[level $h bottom 5] - 0.2}]
-    ptap [expr {[xpos $h 0] + 1.0}] [expr {[xpos $h 14] - 1.0}] $ytap
+    # substrate tap under row B
+    set ytap [expr {[level $b bottom 5] - 0.2}]
+    ptap [expr {[xpos $b 0] + 1.0}] [expr {[xpos $b 55] - 1.0}] $ytap
     hwire m1 $xvss $xvss2 $ytap 0.4
 
     # row C: R_B (25) beside R_C (4)
@@ -430,7 +449,7 @@ proc draw_rarray {} {
 
     # C_REF: four MIM units in a column under row C, top plates on vref, bottom plates
     # joined on fourth metal through their own side contacts
-    set xm [expr {$xvx + 18.5}]
+    set xm [expr {$xvss2 + 17.5}]
     set ytop [expr {[level $c bottom 5] - 2.0 - 15.2}]
     set ym {}
     for {set k 0} {$k < 4} {incr k} {
@@ -447,16 +466,14 @@ proc draw_rarray {} {
     # straps
     set ya [level $a bottom 3]
     vwire m3 $xvss $ytap [level $a $dend 3] 0.4
-    vwire m3 $xvdd [level $g bottom 3] [level $a bottom 4] 0.4
+    vwire m3 $xvdd [level $b bottom 3] [level $a bottom 4] 0.4
     vwire m3 $xref [lindex $ym 0] [level $a $tend 4] 0.4
-    vwire m3 $xvss2 $ytap $ya 0.4
-    vwire m3 $xvx [level $h top 3] [level $g top 3] 0.4
+    vwire m3 $xvss2 [expr {min($ytap, $ylow)}] $ya 0.4
     vwire m3 $xcvss [lindex $ym 0] [level $c bottom 3] 0.4
-    foreach {x y} [list $xvss $ya $xvss [level $a $dend 3] $xvss [level $g bottom 4] $xvss [level $h bottom 3] $xvss $ytap \
-                       $xvdd [level $a bottom 4] $xvdd [level $g bottom 3] \
+    foreach {x y} [list $xvss $ya $xvss [level $a $dend 3] $xvss [level $b bottom 4] $xvss $ytap \
+                       $xvdd [level $a bottom 4] $xvdd [level $b bottom 3] \
                        $xref [level $a bottom 4] $xref [level $a $tend 4] \
-                       $xvss2 $ya $xvss2 [level $g bottom 3] $xvss2 [level $h bottom 3] $xvss2 $ytap \
-                       $xvx [level $g top 3] $xvx [level $h top 3] \
+                       $xvss2 $ya $xvss2 [level $b bottom 4] $xvss2 $ytap \
                        $xcvss [level $c bottom 3]] {
         via2 $x $y
     }
@@ -473,7 +490,7 @@ proc draw_rarray {} {
     pin vss m3 $xvss 0
     pin vdd m3 $xvdd 0
     pin vref m3 $xref [expr {[lindex $ym 0] + 5.0}]
-    pin vx m3 $xvx 0
+    pin vx m2 $xvx [level $b $gend 3]
     pin rb_top m2 [expr {[xpos $c 0] - 1.5}] [level $c bottom 4]
     pin rb_bot m2 $xcend [level $c top 3]
     pin rc_a m2 $xcend [level $c bottom 5]

@@ -7,7 +7,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
 .PHONY: all setup netlist generated layout layout-png test run crossings clean
-all: netlist generated
+all: netlist generated layout
 
 setup:
 	bash scripts/setup.sh

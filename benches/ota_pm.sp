@@ -28,9 +28,16 @@ vcode0 trim0 0 0
 xsc vdd 0 vx out phi1 phi1b phi2 phi2b trim5 trim0 trim0 trim0 trim0 trim0 medro_sc
 xrelax vdd_core 0 out vbn vbp osc medro_relax
 
+* Replica of M1's bias, read for its saturation voltage. An extracted netlist renames
+* the OTA's devices, so M1's own vdsat cannot be probed.
+brep_g rep_g 0 v=v(inn)
+brep_d rep_d 0 v=min(v(xota.mirror), v(rc_a))
+brep_s rep_s 0 v=v(xota.tail)
+xrep rep_d rep_g rep_s 0 sky130_fd_pr__nfet_01v8 L=8 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 .control
 set num_threads=1
-save vdd out inn vref rc_a xota.mirror xota.tail vsup#branch
+save vdd out inn vref rc_a xota.mirror xota.tail vsup#branch @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
 
 * find the operating point
 op
@@ -41,7 +48,7 @@ echo "idd_ua = $&idd_ua"
 
 * margin of the input pair from the edge of saturation
 let vds_low = min(v(xota.mirror), v(rc_a)) - v(xota.tail)
-let vds_margin_v = vds_low - @m.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_margin_v = vds_low - @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
 echo "vds_margin_v = $&vds_margin_v"
 
 * sweep the loop gain

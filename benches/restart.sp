@@ -6,7 +6,8 @@ rsup vsrc vdd 10
 
 * Ten copies of the bias, each with its R_B and its OTA load. Copy k is released from
 * rb_top = rb_bot = vdd - k x 0.1 V and vbn = 0. The .ic values are held through the
-* operating point and let go at t = 0, so no supply edge kicks the start-up.
+* operating point and let go at t = 0, so no supply edge kicks the start-up. vs<k> senses
+* I_B where it leaves R_B, and vo<k> feeds the copy's OTA.
 xb0 vdd 0 rt0 rb0 vbn0 vbp0 medro_bias
 xa0 vdd 0 rt0 ra0 rca0 rcb0 vref0 vx0 medro_rarray
 xo0 vdd_ota0 0 vref0 out0 out0 rca0 rcb0 vbn0 medro_ota

@@ -45,6 +45,10 @@ Restart testbench, schematic, 2026-12-25, worst over the ten states:
 
 The states differ by less than 0.03 us, because the sensor fires at once in every one of
 them. The supply-ramp testbench gives bias_start of 7.07, 9.63 and 8.41 us at tt, ss and ff.
+An exploratory deck that is not in the configuration also ramped the supply from zero
+over 200 us, and dropped it from full supply to 0.5 V for 20 us with a 100 us return. At
+ss and ff the bias came within 5% of its current once vdd passed 1.09 to 1.13 V in both
+cases (schematic, 2026-12-25).
 
 ## Checking it
 The restart testbench holds each copy's rb_top, rb_bot and vbn through the operating point

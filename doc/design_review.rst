@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who had no part in
-it and worked cases by hand from the kit's model cards. A second reading of the plan
-against the specification added cases 9 to 12. Every fix below is in the design. The last
-column names the sign-off row or bench that covers the case, or the part that will.
+it and worked cases by hand from the kit's model cards. The first landing was then read
+as netlists and waveforms, and four of its benches were run longer or from other states
+than their rows use, which found cases 9 to 12. The plan's revision that mends them was
+reviewed once more, which found cases 13 to 17. Cases 18 to 21 came from reading the plan
+against the specification. The last column names the sign-off row, bench or part that
+covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +48,9 @@ column names the sign-off row or bench that covers the case, or the part that wi
      - Trim DAC. A linear 6-bit C-DAC over 1.8:1 has steps of 1.24% at the slow end.
      - Breaks osc_typ or trim_residual
      - The span was sized from the range bench's measured ss and ff figures. The process
-       span is lopsided (about 0.80 to 1.30 of typical), so trim5 also selects a 1.76 times
-       larger unit for the lower five bits above code 32, with binary steps within each range
-       and code 100000 near 1.00 MHz at tt
-     - osc_typ, trim_range, trim_residual (see case 9)
+       span is lopsided (about 0.80 to 1.30 of typical). The first cut's two-range DAC
+       gave way to the segmented DAC of case 9
+     - osc_typ, trim_range, trim_residual
    * - 6
      - Temperature at ff, -40 C, 1.4 V with minimum-width resistors. The poly CD shift
        moves I_G/I_H, so the resistor pair alone gives -3.0%, and the budget had no supply
@@ -72,30 +74,99 @@ column names the sign-off row or bench that covers the case, or the part that wi
        confirmed with at most two more, faults on short rows
      - .ci/run prints its elapsed time
    * - 9
+     - Trim step above code 32. The two-range DAC's upper unit is 1.07% of C_S at code 32,
+       so a die that trims to codes 32 to 35 keeps up to 0.54% of error. The three corner
+       dies trimmed to other codes and hid it.
+     - Breaks trim_residual on some dies
+     - Segmented DAC: trim5 to trim3 choose one of eight segments, and trim2 to trim0 add
+       binary units of a fixed share of that segment's base, so every step stays under
+       0.9% of C_S
+     - cs bench over all 64 codes at every corner and on 12 mismatch samples (cs_step_max,
+       cs_step_min), trim_residual
+   * - 10
+     - Floating trim units. A deselected group's bottom plates float behind off NMOS, are
+       pumped below ground at each dump (-0.29 V at tt) and drift for hundreds of
+       microseconds. At tt, code 32, the locked frequency rose 0.12% from 14 to 190 us.
+     - A frequency that depends on the code's history
+     - Every unit has its own switches, and an idle unit holds both plates on the sampling
+       node, so no node of C_S floats in any code
+     - osc_drift (last 20 periods against the 20 before them) at every corner
+   * - 11
+     - Bias stall with the supply up. At ss, -40 C, 1.4 V a bias released from
+       rb_top = rb_bot = 0.9 V with vbn = 0 still carried 50 pA after 60 us. Only the
+       supply ramp's kick started it.
+     - A brown-out leaves the timer dead
+     - A start-up sensor referenced to the rails: a stack of long lvt PMOS into a sense
+       node that an NMOS copy of I_B pulls down, and an injector on rb_top while the node
+       is high
+     - bias_restart (ten stalled states) and startup_current at every corner
+   * - 12
+     - Devices that cannot be drawn. Magic draws res_high_po only at 0.35, 0.69, 1.41,
+       2.85 and 5.73 um and cap_mim_m3_1 up to 30 um a side, and the array used 1 um
+       res_high_po and two 45 um MIMs.
+     - No drawn array can match its schematic
+     - The array is written as the unit strips that the layout draws (res_high_po at
+       1.41 um, res_generic_po at 1 um, each strip with its own heads) and C_REF as four
+       30 um MIM units. The pair's drift was measured again on the strips, which kept
+       I_G/I_H at 0.60
+     - LVS of medro_rarray, rarray_vref, the rpair bench at every corner, and freq on the
+       extracted core
+   * - 13
+     - Fast corner out of range. With code 100000 at the start of segment 4, the range is
+       +32% and -24% about it, so a die at 1.00 MHz at code 100000 has -1.0% of headroom at
+       ff with 3 sigma.
+     - Breaks trim_range at ff
+     - Code 100000 is aimed at 0.95 to 0.97 MHz at tt, which osc_typ allows
+     - osc_typ, trim_range at ff (the range bench prints both ends)
+   * - 14
+     - Idle units shrink the span. Eight LSB arrays leave 1.28 C(0) idle at code 0 and
+       0.55 C(0) at code 63, so with 10% of each unit as parasitic on the sampling node a
+       drawn span of 1.73 falls to 1.58.
+     - Breaks trim_range at ss or ff
+     - The units are sized from the measured effective span and steps
+     - cs_span at least 1.70 at every corner and on the mismatch samples
+   * - 15
+     - Idle-unit leakage at ff, 125 C. An off lvt PMOS from vdd for each idle unit leaks
+       about 0.16 uA at V_SD = 0.3 VDD, four times the 2 uA that the loop balances.
+     - Breaks freq at ff, 125 C
+     - Idle units stay on the sampling node, and their select NMOS to vss is long
+     - cs_leak at most 4 nA per half at every corner, freq at 125 C
+   * - 16
+     - The planted circuit fault escapes. R_C drawn as res_generic_po of the same value
+       moves R_C/R_B by 2 to 3% over temperature and the passive corners, so the phase
+       margin moves under 1 degree.
+     - The specification's circuit fault is not caught
+     - The planted slip is R_C at half its strips, in schematic and layout alike
+     - ota_pm with the fault rc_half_strips
+   * - 17
+     - The planted layout fault cannot be seen. Exchanging two identical strips between R_T
+       and R_D leaves each chain with its count, so the merged netlists are identical.
+     - The specification's layout fault is not caught
+     - The planted slip moves one strip from R_D's chain into R_T's (13 and 27 strips)
+     - LVS of medro_rarray and rarray_vref with the fault strip_moved
+   * - 18
      - A linear 6-bit C-DAC spanning 1.76:1 has a largest step of 1.2% of the smallest
        C_S, so the error after trim can reach 0.6%. A single die per corner can hide this.
      - Breaks trim_residual on some dies
      - trim reports as residual_pct the larger of the error at the chosen code and half
-       the larger step to its neighbours, so the row bounds every die at that code. The
-       two-range DAC of case 5 keeps that under 0.5% where each corner trims; its largest
-       step, just above code 32, is still about 1.1%
-     - trim_residual
-   * - 10
+       the larger step to its neighbours, so the row bounds every die at that code
+     - trim_residual, and the cs bench's step figures (case 9)
+   * - 19
      - The temperature retune has no defined direction, base or end stops, so 1 - 2 can
        wrap to code 63.
      - Breaks freq in the field
      - The trim output is the stored code plus a signed correction, clamped to 0 to 63,
        and a higher code lowers the frequency
      - Not built yet: comes with the trim logic and its bench
-   * - 11
+   * - 20
      - startup, lock and supply ran untrimmed at code 100000, where ss locks near
        0.8 MHz, so tau and the start-up time read short.
      - Hides a startup or fll_tau miss
      - supply, startup and lock search their own corner's trim code at 27 C and 1.8 V
        first, as trim does
      - supply_sens, startup, fll_tau
-   * - 12
+   * - 21
      - The temperature budget omits the 0.5% trim residual, which the freq row includes.
      - Breaks freq by 0.1% on paper
      - The budget carries the residual, and the resistor pair's share is held to -1.7%
-     - freq at every corner
+     - freq at every corner; the datasheet's budget is not written yet

@@ -14,7 +14,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Tools that come with the machine, not from a registry
-for tool in ngspice xschem signoff; do
+for tool in ngspice xschem magic netgen klayout signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not installed, and no package provides it here" >&2
         exit 1

@@ -32,7 +32,7 @@ $(NETDIR)/%.spice: xschem/%.sch
 
 # Draw the core's cells with Magic's own device generators into build/layout/
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS ?= medro_ota medro_rarray
+LAYOUT_CELLS ?= medro_bias medro_ota medro_rarray
 layout:
 	@mkdir -p build/layout
 	LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/medro_core.tcl < /dev/null

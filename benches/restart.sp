@@ -78,11 +78,26 @@ vo9 vdd vdd_ota9 dc 0
 vs9 ra9 rb9 dc 0
 .ic v(rt9)={vdd-0.9} v(rb9)={vdd-0.9} v(vbn9)=0
 
+* Replica of copy 0's sensing stack, a bench instrument: eight lvt PMOS of the bias's
+* size with their gates on its vbn0 and their end held at its sense node, so vrep reads
+* the stack's current on an extracted bias as on the schematic.
+brep_g rep_g 0 v=v(vbn0)
+brep_s rep_s 0 v=v(xb0.sense)
+xrep1 rep1 rep_g vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep2 rep2 rep_g rep1 vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep3 rep3 rep_g rep2 vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep4 rep4 rep_g rep3 vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep5 rep5 rep_g rep4 vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep6 rep6 rep_g rep5 vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep7 rep7 rep_g rep6 vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep8 rep8 rep_g rep7 vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vrep rep8 rep_s dc 0
+
 .control
 set num_threads=1
 save vs0#branch vs1#branch vs2#branch vs3#branch vs4#branch vs5#branch vs6#branch
 + vs7#branch vs8#branch vs9#branch vo0#branch vo1#branch vo2#branch vo3#branch vo4#branch
-+ vo5#branch vo6#branch vo7#branch vo8#branch vo9#branch @m.xb0.xms3a.msky130_fd_pr__pfet_01v8_lvt[id]
++ vo5#branch vo6#branch vo7#branch vo8#branch vo9#branch vrep#branch
 
 * release every copy at once
 tran 10n 40u 0 20n
@@ -119,8 +134,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   end
 end
 
-* start-up current once the bias runs, through the sensing stack of copy 0
-meas tran i_stack avg @m.xb0.xms3a.msky130_fd_pr__pfet_01v8_lvt[id] from=35u to=40u
+* start-up current once the bias runs, through the replica of copy 0's stack
+meas tran i_stack avg i(vrep) from=35u to=40u
 let i_startup_na = abs(i_stack) * 1e9
 let ib_ua = ib_final0 * 1e6
 let t_restart_us = t_restart * 1e6

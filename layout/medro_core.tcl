@@ -108,7 +108,8 @@ proc ringbus {dev side {x1 {}} {x2 {}}} {
     hwire m2 $x1 $x2 $y 0.6
     set n [expr {max(1, int(($right - $left) / 4.0))}]
     for {set k 0} {$k <= $n} {incr k} {
-        via1 [expr {$left + 0.5 + $k * ($right - $left - 1.0) / $n}] $y
+        set x [expr {$left + 0.5 + $k * ($right - $left - 1.0) / $n}]
+        via1 [expr {round($x * 200.0) / 200.0}] $y
     }
 }
 
@@ -131,7 +132,13 @@ proc finish {name} {
     drc catchup
     set errors [drc listall count total]
     puts "$name: Magic DRC errors $errors"
-    if {$errors > 0} {set ::failed 1}
+    if {$errors > 0} {
+        set ::failed 1
+        foreach {why boxes} [drc listall why] {
+            set first [lmap v [lindex $boxes 0] {format %.3f [expr {$v / 200.0}]}]
+            puts "  $why ([llength $boxes]), first at $first um"
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------------
@@ -184,56 +191,96 @@ proc draw_ota {} {
     hwire m2 [col $row 2] [col $row 22] $yout 0.6
     hwire m3 [col $row 6] [col $row 18] $ytail 0.6
 
-    # input pair, M1 on the left and M2 on the right of a shared source
-    set pair [mos pair sky130_fd_pr__nfet_01v8 0 15 16 8 2 {b}]
+    # input pair as eight fingers of W = 4 about shared sources, M1 (a) and M2 (b) in
+    # the order a b b a a b b a, so a drains on columns 0, 4, 8 and b drains on 2, 6
+    set pair [mos pair sky130_fd_pr__nfet_01v8 0 10 4 8 8 {b}]
     set yp [dict get $pair y]
-    via1 [col $pair 1] [expr {$yp - 6}]
-    vwire m2 [col $pair 1] [expr {$yp - 6}] $ytail
-    via2 [col $pair 1] $ytail
+    foreach k {1 3 5 7} {
+        via1 [col $pair $k] $yp
+        vwire m2 [col $pair $k] $yp $ytail
+        via2 [col $pair $k] $ytail
+    }
 
     # pair's ring to the row's ring
     vwire m1 -7 [dict get $pair ringbottom] [dict get $row ringtop] 0.3
 
-    # gates out to the sides on first metal
+    # M1's gates joined over the top on third metal and out to inn on the left
     set xin [expr {[dict get $pair right] + 1.5}]
-    rect m1 [expr {-$xin}] [expr {[dict get $pair top] - 0.115}] [expr {[finger $pair 0] + 3.98}] [expr {[dict get $pair top] + 0.115}]
-    rect m1 [expr {[finger $pair 1] - 3.98}] [expr {[dict get $pair top] - 0.115}] $xin [expr {[dict get $pair top] + 0.115}]
+    set ygate [expr {[dict get $pair ringtop] + 0.8}]
+    gatebar $pair top 3 4
+    foreach k {0 3 7} {
+        via1 [finger $pair $k] [dict get $pair top]
+        vwire m2 [finger $pair $k] [dict get $pair top] $ygate
+        via2 [finger $pair $k] $ygate
+    }
+    hwire m3 [expr {-$xin}] [finger $pair 7] $ygate 0.4
 
-    # mirror M3/M4 and second stage M7
-    set mirror [mos mirror sky130_fd_pr__pfet_01v8_lvt 0 31 7.5 5 2 {t}]
+    # M2's gates joined under the bottom on third metal and out to inp on the right
+    set ygateb [expr {[dict get $pair ringbottom] - 0.6}]
+    gatebar $pair bottom 1 2
+    gatebar $pair bottom 5 6
+    foreach k {1 5} {
+        via1 [finger $pair $k] [dict get $pair bottom]
+        vwire m2 [finger $pair $k] [dict get $pair bottom] $ygateb
+        via2 [finger $pair $k] $ygateb
+    }
+    hwire m3 [finger $pair 1] $xin $ygateb 0.4
+
+    # mirror M3 (a) and M4 (b) as two fingers each in the order a b b a
+    set mirror [mos mirror sky130_fd_pr__pfet_01v8_lvt 0 31 3.75 5 4 {t}]
     set ym [dict get $mirror y]
-    gatebar $mirror top 0 1
-    rect m1 [expr {[col $mirror 0] - 0.115}] [expr {$ym + 3.0}] [expr {[finger $mirror 0]}] [expr {[dict get $mirror top] + 0.115}]
-    set m7 [mos m7 sky130_fd_pr__pfet_01v8_lvt 9.1 [expr {$ym - 0.25}] 8 1 1 {t}]
+    set wm [dict get $mirror w]
+    gatebar $mirror top 0 3
+    rect m1 [expr {[col $mirror 0] - 0.115}] [expr {$ym + $wm / 2.0 - 0.5}] [expr {[finger $mirror 0]}] [expr {[dict get $mirror top] + 0.115}]
+
+    # M7 beside the mirror with its ring top on the same vdd bus
+    set x7 [expr {[dict get $mirror right] + 3.25}]
+    set m7 [mos m7 sky130_fd_pr__pfet_01v8_lvt $x7 [expr {[dict get $mirror ringtop] - 4.83}] 8 1 1 {t}]
     set y7 [dict get $m7 y]
 
     # vdd bus over both rings
     ringbus $mirror top [dict get $mirror left] [dict get $m7 right]
     ringbus $m7 top
     set yvdd [dict get $mirror ringtop]
-    via1 [col $mirror 1] [expr {$ym + 2.0}]
-    vwire m2 [col $mirror 1] [expr {$ym + 2.0}] $yvdd
+    foreach k {1 3} {
+        via1 [col $mirror $k] [expr {$ym + 1.0}]
+        vwire m2 [col $mirror $k] [expr {$ym + 1.0}] $yvdd
+    }
     via1 [col $m7 0] [expr {$y7 + 2.0}]
     vwire m2 [col $m7 0] [expr {$y7 + 2.0}] $yvdd
 
-    # mirror and rc_a between the pair and the mirror
-    set yband [expr {[dict get $pair ringtop] + 0.7}]
-    via1 [col $pair 0] [expr {$yp + 6}]
-    vwire m2 [col $pair 0] [expr {$yp + 6}] $yband
-    hwire m2 [col $pair 0] [col $mirror 0] $yband
-    via1 [col $mirror 0] [expr {$ym - 3.0}]
-    vwire m2 [col $mirror 0] $yband [expr {$ym - 3.0}]
+    # The a drains join on second metal. The b drains climb on second metal below that
+    # bus and cross it on third metal, so the two buses never meet on one layer.
+    set ycross [expr {$ygate + 0.8}]
+    set ya [expr {$ycross + 0.8}]
+    set yb [expr {$ya + 1.0}]
+    foreach k {0 4 8} {
+        via1 [col $pair $k] $yp
+        vwire m2 [col $pair $k] $yp $ya
+    }
+    hwire m2 [col $pair 0] [col $pair 8] $ya
+    foreach k {2 6} {
+        via1 [col $pair $k] $yp
+        vwire m2 [col $pair $k] $yp $ycross
+        via2 [col $pair $k] $ycross
+        vwire m3 [col $pair $k] $ycross $yb 0.4
+    }
+    hwire m3 [col $pair 2] [col $pair 6] $yb 0.4
 
-    via1 [col $pair 2] [expr {$yp + 6}]
-    vwire m2 [col $pair 2] [expr {$yp + 6}] $yband
-    hwire m2 [col $mirror 2] [dict get $m7 x] $yband
-    via1 [col $mirror 2] [expr {$ym - 3.0}]
-    vwire m2 [col $mirror 2] $yband [expr {$ym - 3.0}]
+    # mirror drains: a to the mirror bus, b and M7's gate to rc_a
+    foreach k {0 4} {
+        via1 [col $mirror $k] [expr {$ym - 1.0}]
+        vwire m2 [col $mirror $k] $ya [expr {$ym - 1.0}]
+    }
+    via2 [col $mirror 2] $yb
+    via1 [col $mirror 2] [expr {$ym - 1.0}]
+    vwire m2 [col $mirror 2] $yb [expr {$ym - 1.0}]
+    via2 [dict get $m7 x] $yb
     via1 [dict get $m7 x] [dict get $m7 bottom]
-    vwire m2 [dict get $m7 x] $yband [dict get $m7 bottom]
+    vwire m2 [dict get $m7 x] $yb [dict get $m7 bottom]
 
-    # M7 drain to the out trunk
-    set xtrunk 12.0
+    # M7 drain to the out trunk, right of the pair
+    set xtrunk [expr {$xin + 1.5}]
     via1 [col $m7 1] $y7
     hwire m2 [col $m7 1] $xtrunk $y7
     vwire m2 $xtrunk $yout $y7 0.4
@@ -245,14 +292,20 @@ proc draw_ota {} {
     via2 $xtrunk $yc
     hwire m3 $xtrunk [expr {$xc - 14.6}] $yc 0.6
 
+    # inner nets that benches read
+    foreach {net layer x y} [list tail m3 [expr {[col $pair 1] + 1.5}] $ytail mirror m2 [expr {[col $pair 0] + 1.5}] $ya] {
+        box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+        label $net c $layer
+    }
+
     # ports
     pin vss m2 [expr {[dict get $row left] + 1.0}] $ybus
     pin vdd m2 [expr {[dict get $mirror left] + 1.0}] $yvdd
     pin vbn m1 [finger $row 1] [dict get $row top]
-    pin inn m1 [expr {-$xin + 0.3}] [dict get $pair top]
-    pin inp m1 [expr {$xin - 0.3}] [dict get $pair top]
+    pin inn m3 [expr {-$xin + 0.3}] $ygate
+    pin inp m3 [expr {$xin - 0.3}] $ygateb
     pin out m2 $xtrunk [expr {$yout + 1.0}]
-    pin rc_a m2 [expr {[col $mirror 2] + 1.0}] $yband
+    pin rc_a m3 [expr {[col $pair 2] + 1.0}] $yb
     pin rc_b m4 $xc $yc 1.0
 
     finish medro_ota
@@ -497,6 +550,125 @@ proc draw_rarray {} {
     pin rc_b m2 $xcend [level $c bottom 4]
 
     finish medro_rarray
+}
+
+# ------------------------------------------------------------------------------------
+# k'-generator bias
+
+# Half width and half height of a generated device's guard ring, bar centre to bar centre
+proc ringsize {type w l nf} {
+    set gap [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
+    list [expr {($nf * ($l + 0.29) + 0.29 + 0.85) / 2.0}] [expr {$w / 2.0 + $gap + 0.51}]
+}
+
+# Place devices left to right from x, each spec {name type w l nf gapbefore}, with ring
+# tops (up) or ring bottoms (down) on yedge
+proc devrow {specs x yedge align sides} {
+    set out {}
+    foreach spec $specs {
+        lassign $spec name type w l nf gap
+        lassign [ringsize $type $w $l $nf] rx ry
+        set x [expr {$x + $gap + $rx}]
+        set y [expr {$align eq "up" ? $yedge - $ry : $yedge + $ry}]
+        dict set out $name [mos $name $type $x $y $w $l $nf $sides]
+        set x [expr {$x + $rx}]
+    }
+    return $out
+}
+
+# Take a source or drain column, or a gate contact, down or up to a bus on third metal
+proc tobus {net x y} {
+    via1 $x $y
+    vwire m2 $x $y $::bus($net)
+    via2 $x $::bus($net)
+    lappend ::taps($net) $x
+}
+
+proc draw_bias {} {
+    newcell medro_bias
+    set p sky130_fd_pr__pfet_01v8_lvt
+    set n sky130_fd_pr__nfet_01v8
+
+    # PMOS row: M16A/B, M15, M16C/D with their rings close, then M13 and the sensor stack
+    set ytop 14.0
+    set prow [devrow [list [list m16ab $p 1 13 2 0] [list m15 $p 1 13 1 2.2] [list m16cd $p 1 13 2 2.2] \
+                          [list m13 $p 4 13 1 3.0] [list sense $p 0.42 20 8 3.0]] 0 $ytop up {t}]
+    foreach name {m16ab m15 m16cd m13 sense} {set [set name] [dict get $prow $name]}
+
+    # NMOS row: M10/M11 and M12 with their rings close, the start-up sink MS2 and injector MS1 apart
+    set ybot 0.0
+    set nrow [devrow [list [list m1011 $n 2 8 2 0] [list m12 $n 2 8 1 2.2] \
+                          [list ms2 $n 2 8 1 3.0] [list ms1 $n 0.42 1 1 3.0]] 4.0 $ybot down {b}]
+    foreach name {m1011 m12 ms2 ms1} {set [set name] [dict get $nrow $name]}
+
+    # buses in the channel between the rows
+    set ylow [dict get $m13 ringbottom]
+    set y1 [expr {$ylow - 1.2}]
+    array unset ::bus
+    array unset ::taps
+    foreach net {vbn rb_top rb_bot vbp sense} {
+        set ::bus($net) $y1
+        set y1 [expr {$y1 - 1.0}]
+    }
+
+    # supply buses over the rings, sources to them
+    set yvdd $ytop
+    set yvss $ybot
+    # Close neighbours leave slivers between their ring metal, so the matched rows get
+    # first metal along the whole bar.
+    foreach dev [list $m16ab $m15 $m16cd $m13 $sense] {ringbus $dev top}
+    hwire m1 [dict get $m16ab left] [dict get $m16cd right] $yvdd 0.3
+    hwire m1 [dict get $m1011 left] [dict get $m12 right] $yvss 0.3
+    hwire m2 [dict get $m16ab left] [dict get $sense right] $yvdd 0.6
+    foreach dev [list $m1011 $m12 $ms2 $ms1] {ringbus $dev bottom}
+    hwire m2 [dict get $m1011 left] [dict get $ms1 right] $yvss 0.6
+    foreach {dev k} [list $m16ab 1 $m15 1 $m16cd 1 $m13 1 $sense 0] {
+        via1 [col $dev $k] [dict get $dev y]
+        vwire m2 [col $dev $k] [dict get $dev y] $yvdd
+    }
+    foreach {dev k} [list $m1011 1 $m12 1 $ms2 1 $ms1 1] {
+        via1 [col $dev $k] [dict get $dev y]
+        vwire m2 [col $dev $k] [dict get $dev y] $yvss
+    }
+
+    # drains to their buses
+    foreach {dev k net} [list $m16ab 0 vbn $m16ab 2 vbn $m16cd 0 vbn $m16cd 2 vbn \
+                             $m15 0 rb_top $m13 0 vbp $sense 8 sense \
+                             $m1011 0 rb_bot $m1011 2 vbn $m12 0 vbp $ms2 0 sense $ms1 0 rb_top] {
+        tobus $net [col $dev $k] [dict get $dev y]
+    }
+
+    # gates to their buses, PMOS from below and NMOS from above
+    gatebar $m16ab bottom 0 1
+    gatebar $m16cd bottom 0 1
+    gatebar $sense bottom 0 7
+    gatebar $m1011 top 0 1
+    foreach {dev k side net} [list $m16ab 0 bottom rb_top $m16cd 1 bottom rb_top $m15 0 bottom rb_bot \
+                                  $m13 0 bottom vbp $sense 0 bottom vbn \
+                                  $m1011 1 top vbn $m12 0 top vbn $ms2 0 top vbn $ms1 0 top sense] {
+        tobus $net [finger $dev $k] [dict get $dev $side]
+    }
+
+    # buses from the first tap to the last
+    foreach net {vbn rb_top rb_bot vbp sense} {
+        set xs [lsort -real $::taps($net)]
+        hwire m3 [lindex $xs 0] [lindex $xs end] $::bus($net) 0.4
+    }
+
+    # inner net that benches read
+    set x [lindex [lsort -real $::taps(sense)] 0]
+    box values [format %.3fum [expr {$x + 1.0}]] [format %.3fum $::bus(sense)] [format %.3fum [expr {$x + 1.0}]] [format %.3fum $::bus(sense)]
+    label sense c m3
+
+    # ports
+    pin vdd m2 [expr {[dict get $m16ab left] + 1.0}] $yvdd
+    pin vss m2 [expr {[dict get $m1011 left] + 1.0}] $yvss
+    foreach net {vbn rb_top rb_bot vbp} {
+        set xs [lsort -real $::taps($net)]
+        pin $net m3 [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $::bus($net)
+    }
+
+    finish medro_bias
 }
 
 set cells {medro_ota}

@@ -54,6 +54,7 @@ cases (schematic, 2026-12-25).
 The restart testbench holds each copy's rb_top, rb_bot and vbn through the operating point
 and lets them go at t = 0, so no supply edge helps the start-up. Each copy is judged
 against its own final current, and its OTA's supply current must be near 22 I_B, so a copy
-that settles in a false state such as the latch above gets the whole 40 us record. Note
-that i_startup_na is read from the drain current of MS3A in copy 0, a schematic name, so
-on an extracted bias the probe must follow the extracted device.
+that settles in a false state such as the latch above gets the whole 40 us record. The
+start-up current i_startup_na is read from a replica of the eight-PMOS stack in the
+testbench, with its gates on copy 0's vbn and its lower end on copy 0's sense node,
+because an extracted netlist renames MS3A.

@@ -35,7 +35,7 @@ proc ::medro::bench::setting {name} {
 }
 
 # Write a deck around the oscillator fixture and run ngspice on it
-proc ::medro::bench::simulate {name lines} {
+proc ::medro::bench::simulate {name lines {parents 1}} {
     variable root
     set folder [setting DIR]
     set deck [file join $folder $name.sp]
@@ -43,9 +43,11 @@ proc ::medro::bench::simulate {name lines} {
 
     set text [list "* MEDRO $name" \
         ".include \"[setting HEADER]\"" \
-        ".include \"[setting NETLIST]\"" \
-        ".include \"$root/spice/medro_core.spice\"" \
-        ".include \"$root/spice/medro_osc.spice\""]
+        ".include \"[setting NETLIST]\""]
+    if {$parents} {
+        lappend text ".include \"$root/spice/medro_core.spice\"" \
+            ".include \"$root/spice/medro_osc.spice\""
+    }
     lappend text {*}$lines .end
     set channel [open $deck w]
     puts $channel [join $text \n]
@@ -326,6 +328,39 @@ proc ::medro::bench::fit {measured} {
         error "bench: the period does not grow with the trim code"
     }
     list [expr {$meanPeriod - $slope * $meanPosition}] $slope
+}
+
+# Read the C_S bench's log: a leakage line and three capacitance lines for each code, each
+# with one value a half. Returns the capacitance by Simpson's rule and the leakage, a list
+# for each half in code order.
+proc ::medro::bench::cs_table {output count} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(leak|cs)\s} $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            set key [lrange $fields 0 end-2]
+            lassign [lrange $fields end-1 end] first second
+            if {![string is double -strict $first] || ![string is double -strict $second]} {
+                error "bench: C_S log line \"$line\" holds no two numbers"
+            }
+            dict set found $key [list $first $second]
+        }
+    }
+    set capacitance {{} {}}
+    set leakage {{} {}}
+    for {set code 0} {$code < $count} {incr code} {
+        foreach key [list [list leak $code] [list cs $code vx] [list cs $code mid] [list cs $code vdd]] {
+            if {![dict exists $found $key]} {
+                error "bench: C_S log has no line \"$key\""
+            }
+        }
+        foreach half {0 1} {
+            lset leakage $half end+1 [lindex [dict get $found [list leak $code]] $half]
+            set values [lmap level {vx mid vdd} {lindex [dict get $found [list cs $code $level]] $half}]
+            lset capacitance $half end+1 [medro::measure::sampling_capacitance {*}$values]
+        }
+    }
+    dict create capacitance $capacitance leakage $leakage
 }
 
 # Print figures as name = value lines for signoff

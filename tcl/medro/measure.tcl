@@ -305,3 +305,50 @@ proc ::medro::measure::trim_residual {errors code} {
     }
     list $center [expr {0.5 * [tcl::mathfunc::max {*}$steps]}]
 }
+
+# Charge per volt of a node over its swing, by Simpson's rule from three small-signal values
+proc ::medro::measure::sampling_capacitance {low middle high} {
+    foreach value [list $low $middle $high] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "sampling_capacitance: \"$value\" is not a positive capacitance"
+        }
+    }
+    expr {($low + 4.0 * $middle + $high) / 6.0}
+}
+
+# Span and relative steps of a trim DAC, the worst of its halves. Each half is a list of
+# capacitances in code order.
+proc ::medro::measure::dac_figures {halves} {
+    if {[llength $halves] == 0} {
+        error "dac_figures: no halves"
+    }
+    set span Inf
+    set largest -Inf
+    set smallest Inf
+    foreach half $halves {
+        if {[llength $half] < 2} {
+            error "dac_figures: a half needs two codes or more, got [llength $half]"
+        }
+        foreach value $half {
+            if {![string is double -strict $value] || $value <= 0.0} {
+                error "dac_figures: \"$value\" is not a positive capacitance"
+            }
+        }
+        set span [expr {min($span, [lindex $half end] / double([lindex $half 0]))}]
+        foreach lower [lrange $half 0 end-1] upper [lrange $half 1 end] {
+            set step [expr {100.0 * ($upper - $lower) / $lower}]
+            set largest [expr {max($largest, $step)}]
+            set smallest [expr {min($smallest, $step)}]
+        }
+    }
+    dict create span $span step_max_pct $largest step_min_pct $smallest
+}
+
+# Change of the mean frequency of the last count periods against the count before them,
+# in percent of the earlier window
+proc ::medro::measure::drift {periods count} {
+    set window [last $periods [expr {2 * $count}] drift]
+    set earlier [mean [lrange $window 0 [expr {$count - 1}]]]
+    set later [mean [lrange $window $count end]]
+    expr {100.0 * ($earlier / $later - 1.0)}
+}

@@ -8,7 +8,8 @@ set code [dict get $trim code]
 set temp [medro::bench::setting TEMP]
 set vdd [medro::bench::setting VDD]
 
-# Step within the code's own range, toward its middle, so no step crosses the range boundary
+# Step toward the middle of the code range. A segment boundary adds one unit like any other
+# code, so the step may cross it.
 set next [medro::bench::partner $code 4]
 set lines [medro::bench::conditions $code $temp $vdd next_code $next step_time 15u]
 lappend lines ".ic v(xosc.vctrl)=[dict get $trim vctrl_v] v(xosc.xrelax.vgate)=[dict get $trim vctrl_v] v(xosc.vx)=[expr {0.7 * $vdd}]" \

@@ -11,10 +11,17 @@ rsupply supply_source vdd 10
 .include osc_fixture.spice
 
 * Start near lock to save run time
-.ic v(xosc.vctrl)=0.84 v(xosc.xrelax.vgate)=0.84 v(xosc.vx)={0.7*vdd}
+.ic v(xosc.vctrl)={vdd < 1.5 ? 0.87 : 0.81} v(xosc.xrelax.vgate)={vdd < 1.5 ? 0.87 : 0.81} v(xosc.vx)={0.7*vdd}
+
+* Record long enough that the two drift windows of 20 periods start ten loop time constants
+* after the warm start: 3.5 us at ss (1.4 V), 1.6 us at tt, 1.3 us at ff
+.param stop={vdd < 1.5 ? 90u : (vdd < 1.9 ? 62u : 50u)}
+.option klu
+.tran 0.5n {stop} 0 2n
 
 .control
-tran 0.5n 70u 0 2n
+set num_threads=1
+run
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat v(clk_out) v(xosc.vctrl) i(vsupply)

@@ -72,28 +72,26 @@ proc clear_signoff {} {
     cd $::start
 }
 
-# Stand in for the oscillator with f = gain / (fixed + code * unit), in MHz and pF
-# The search's first guess uses the design's unit share and range ratio, so each stand-in
-# die gives the search its own share and ratio while it runs (default: a linear DAC).
-proc die {gain fixed unit {share 0.0100} {ratio 1.0}} {
-    set ::die [list $gain $fixed $unit]
+# Stand in for the oscillator with f = gain / (zero + position(code)), with zero in fF and
+# the gain set by the frequency at code 32. The search's first guess uses the design's code 0
+# capacitance, which a die may differ from (default: the die's own).
+proc die {f32 zero {design {}}} {
+    set gain [expr {$f32 * ($zero + [medro::bench::position 32])}]
+    set ::die [list $gain $zero]
     set ::runs {}
-    set ::savedShare $::medro::bench::unitShare
-    set ::savedRatio $::medro::bench::upperRatio
-    set ::medro::bench::unitShare $share
-    set ::medro::bench::upperRatio $ratio
+    set ::savedZero $::medro::bench::zeroCapacitance
+    set ::medro::bench::zeroCapacitance [expr {$design eq "" ? $zero : $design}]
     rename ::medro::bench::lock_run ::savedLockRun
     proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40}} {
-        lassign $::die gain fixed unit
+        lassign $::die gain zero
         lappend ::runs [list $code $temp $vdd $vctrl]
-        dict create f_mhz [expr {$gain / ($fixed + [medro::bench::position $code] * $unit)}] \
+        dict create f_mhz [expr {$gain / ($zero + [medro::bench::position $code])}] \
             vctrl_v [expr {0.6 + 0.001 * $code}]
     }
 }
 
 proc restore {} {
-    set ::medro::bench::unitShare $::savedShare
-    set ::medro::bench::upperRatio $::savedRatio
+    set ::medro::bench::zeroCapacitance $::savedZero
     rename ::medro::bench::lock_run {}
     rename ::savedLockRun ::medro::bench::lock_run
 }
@@ -130,42 +128,100 @@ test lock-7 {a missing supply current column fails} -body {
     medro::bench::lock_figures [file join $cases locked_no_supply.txt] 1.8
 } -returnCodes error -match glob -result {*locked_no_supply.txt: no column "i(vsupply)"*}
 
+# Segment table and code map
+
+proc write_table {name text} {
+    write_file [file join $::scratch $name] $text
+}
+
+set sides "set lsbSides {2 2 2 2 3 3 3 3}\nset extensionSides {2 2 2 2 3 3 3}\n"
+
+test table-1 {the design's table gives eight LSB units and seven extension units} -body {
+    set table [medro::bench::segment_table [file join $top xschem medro_sc.tcl]]
+    list [llength [dict get $table lsb]] [llength [dict get $table extension]] \
+        [expr {[dict get $table zero] > 0}]
+} -result {8 7 1}
+
+test table-2 {a unit is the kit's typical MIM less the switch offset} -body {
+    set path [write_table units.tcl "$sides\nset switchOffset 1.0\nset zeroCapacitance 1000\n"]
+    set table [medro::bench::segment_table $path]
+    list [lindex [dict get $table lsb] 0] [lindex [dict get $table lsb] 4] \
+        [lindex [dict get $table extension] 6] [dict get $table zero]
+} -match near -result {{8.30225 18.96225 18.96225 1000} 1e-9}
+
+test table-3 {reading stops before the generator writes anything} -body {
+    set path [write_table stop.tcl "$sides\nset switchOffset 1.0\nset zeroCapacitance 1000\nif {\[info exists tableOnly\]} return\nerror written\n"]
+    dict get [medro::bench::segment_table $path] zero
+} -result 1000
+
+test table-4 {a table with a missing segment fails} -body {
+    set path [write_table short.tcl "set lsbSides {2 2 2 2 3 3 3}\nset extensionSides {2 2 2 2 3 3 3}\nset switchOffset 1.0\nset zeroCapacitance 1000\n"]
+    medro::bench::segment_table $path
+} -returnCodes error -match glob -result {*need 8 LSB sides and 7 extension sides, got 7 and 7}
+
+test table-5 {a garbled size fails} -body {
+    set path [write_table garbled.tcl "$sides\nset switchOffset one\nset zeroCapacitance 1000\n"]
+    medro::bench::segment_table $path
+} -returnCodes error -match glob -result {*: "one" is not a size}
+
+test table-6 {a table without the code 0 capacitance fails} -body {
+    set path [write_table partial.tcl "$sides\nset switchOffset 1.0\n"]
+    medro::bench::segment_table $path
+} -returnCodes error -match glob -result {*: no zeroCapacitance}
+
+test table-7 {a missing file fails} -body {
+    medro::bench::segment_table [file join $scratch absent.tcl]
+} -returnCodes error -match glob -result {bench: segment table *absent.tcl: no such file}
+
+proc units {lsb extension} {
+    set ::savedUnits [list $::medro::bench::lsbUnits $::medro::bench::extensionUnits]
+    set ::medro::bench::lsbUnits $lsb
+    set ::medro::bench::extensionUnits $extension
+}
+
+proc restore_units {} {
+    lassign $::savedUnits ::medro::bench::lsbUnits ::medro::bench::extensionUnits
+}
+
+test map-1 {codes add LSB units within a segment and an extension unit at its end} -setup {
+    units {10 11 12 13 14 15 16 17} {20 21 22 23 24 25 26}
+} -body {
+    lmap code {0 1 7 8 9 15 16 63} {medro::bench::position $code}
+} -cleanup restore_units -result {0.0 10.0 70.0 90.0 101.0 167.0 188.0 917.0}
+
+test map-2 {every code of the design's map adds capacitance} -body {
+    set steps {}
+    for {set code 1} {$code < 64} {incr code} {
+        lappend steps [expr {[medro::bench::position $code] > [medro::bench::position [expr {$code - 1}]]}]
+    }
+    lsort -unique $steps
+} -result 1
+
+test map-3 {a code outside 0 to 63 fails} -body {
+    medro::bench::position 64
+} -returnCodes error -result {bench: trim code "64" is not in 0 to 63}
+
 # Trim fit
 
-proc linear {} {
-    set ::savedRatio $::medro::bench::upperRatio
-    set ::medro::bench::upperRatio 1.0
+proc period_of {offset slope code} {
+    expr {1.0 / ($offset + $slope * [medro::bench::position $code])}
 }
 
-proc unlinear {} {
-    set ::medro::bench::upperRatio $::savedRatio
-}
+test fit-1 {two codes of different segments, 1/f linear in the capacitance} -body {
+    medro::bench::fit [dict create 32 [period_of 0.68 0.001 32] 45 [period_of 0.68 0.001 45]]
+} -match near -result {{0.68 0.001} 1e-9}
 
-test fit-1 {two codes, 1/f linear in the code} -setup linear -body {
-    medro::bench::fit [dict create 32 1.0 42 [expr {1.0 / 1.1}]]
-} -cleanup unlinear -match near -result {{0.68 0.01} 1e-9}
+test fit-2 {the same codes given in the other order} -body {
+    medro::bench::fit [dict create 45 [period_of 0.68 0.001 45] 32 [period_of 0.68 0.001 32]]
+} -match near -result {{0.68 0.001} 1e-9}
 
-test fit-2 {the same codes given in the other order} -setup linear -body {
-    medro::bench::fit [dict create 42 [expr {1.0 / 1.1}] 32 1.0]
-} -cleanup unlinear -match near -result {{0.68 0.01} 1e-9}
-
-test fit-3 {three codes by least squares} -setup linear -body {
-    medro::bench::fit [dict create 33 [expr {1.0 / 1.02}] 31 [expr {1.0 / 0.99}] 32 1.0]
-} -cleanup unlinear -match near -result {{0.5233333 0.015} 1e-6}
-
-test fit-7 {above code 32 each code counts 1.4 low-range units} -setup {
-    set ::savedRatio $::medro::bench::upperRatio
-    set ::medro::bench::upperRatio 1.4
-} -body {
-    medro::bench::fit [dict create 40 [expr {1.0 / 1.112}] 20 [expr {1.0 / 0.88}]]
-} -cleanup unlinear -match near -result {{0.68 0.01} 1e-9}
-
-test fit-8 {codes map to low-range units, and only codes above 32 are stretched} -setup {
-    set ::savedRatio $::medro::bench::upperRatio
-    set ::medro::bench::upperRatio 1.4
-} -body {
-    lmap code {0 31 32 33 63} {format %.2f [medro::bench::position $code]}
-} -cleanup unlinear -result {0.00 31.00 32.00 33.40 75.40}
+test fit-3 {three codes by least squares, residuals of +1, -2 and +1 parts in 10^4 cancel} -body {
+    set measured [dict create]
+    foreach code {31 32 33} residual {1e-4 -2e-4 1e-4} {
+        dict set measured $code [expr {1.0 / (0.6 + 0.001 * [medro::bench::position $code] + $residual)}]
+    }
+    medro::bench::fit $measured
+} -match near -result {{0.6 0.001} 2e-5}
 
 test fit-4 {a flat period fails} -body {
     medro::bench::fit {32 1.0 40 1.0}
@@ -181,65 +237,77 @@ test fit-6 {a single code fails} -body {
 
 # Trim search on a synthetic die
 
-test trim-1 {nominal die at 0.998 MHz keeps code 32, checked against two low-range codes} -setup {
-    die 1.61676 1.1016 0.0162
+test trim-1 {nominal die at 0.998 MHz keeps code 32, checked against code 31} -setup {
+    die 0.998 1252.4
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {32 {32 31 28} {-0.2000 0.5040 0.5040 0.9980}}
+} -cleanup restore -result {32 {32 31} {-0.2000 0.4415 0.4415 0.9980}}
 
-test trim-2 {fast die at 1.1 MHz moves up to code 41 in three runs} -setup {
-    die 1.61524 0.95 0.0162
+test trim-2 {fast die at 1.1 MHz moves up to code 43 in two runs} -setup {
+    die 1.10 1252.4
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {41 {32 42 41} {0.0644 0.5072 0.5072 1.0006}}
+} -cleanup restore -result {43 {32 43} {0.0333 0.4340 0.4340 1.0003}}
 
-test trim-2b {fast die on a two-range DAC lands in the upper range with its larger step} -setup {
-    die 1.61524 0.95 0.0162 0.011 1.4
+test trim-3 {slow die at 0.9 MHz moves down to code 20} -setup {
+    die 0.90 1252.4
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {38 {32 38} {0.6706 0.7217 0.7217 1.0067}}
+} -cleanup restore -result {20 {32 20} {-0.2231 0.4304 0.4304 0.9978}}
 
-test trim-3 {slow die at 0.9 MHz moves down to code 21, fitted on low-range codes only} -setup {
-    die 1.59156 1.25 0.0162
+test trim-3b {a die with more fixed capacitance than the design misses the first guess and refits} -setup {
+    die 0.95 1500 1252.4
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {21 {32 22 25 21} {0.0855 0.5151 0.5151 1.0009}}
+} -cleanup restore -result {25 {32 26 25} {0.0800 0.3819 0.3819 1.0008}}
+
+test trim-3c {a die with less fixed capacitance overshoots the other way and refits} -setup {
+    die 1.05 1100 1252.4
+} -body {
+    set trim [medro::bench::trim_search]
+    list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
+        [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
+} -cleanup restore -result {37 {32 38 37} {0.1256 0.4692 0.4692 1.0013}}
 
 test trim-4 {every run is at 27 C and 1.8 V, later runs start from the first vctrl} -setup {
-    die 1.59156 1.25 0.0162
+    die 0.95 1500 1252.4
 } -body {
     set trim [medro::bench::trim_search]
     list [lmap run $::runs {lrange $run 0 2}] [lmap run $::runs {format %.3f [lindex $run 3]}] \
         [format %.3f [dict get $trim vctrl_v]]
-} -cleanup restore -result {{{32 27 1.8} {22 27 1.8} {25 27 1.8} {21 27 1.8}} {0.800 0.632 0.632 0.632} 0.632}
+} -cleanup restore -result {{{32 27 1.8} {26 27 1.8} {25 27 1.8}} {0.800 0.632 0.632} 0.632}
 
 test trim-5 {a die far too fast ends on code 63 with a large error} -setup {
-    die 3.24 1.1016 0.0162
+    die 2.0 1252.4
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct}]
-} -cleanup restore -result {63 {32 63} {52.6718 0.5872 52.6718}}
+} -cleanup restore -result {63 {32 63} {53.2077 0.6436 53.2077}}
 
 test trim-6 {a die far too slow ends on code 0 with a large error} -setup {
-    die 0.81 1.1016 0.0162
+    die 0.6 1252.4
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct}]
-} -cleanup restore -result {0 {32 0 3} {-26.4706 0.5328 26.4706}}
+} -cleanup restore -result {0 {32 0} {-20.9301 0.3472 20.9301}}
 
 test trim-7 {the real lock run is back in place} -body {
     info args ::medro::bench::lock_run
 } -result {name code temp vdd vctrl stop}
+
+test partner-1 {the partner code lies toward the middle of the code range} -body {
+    lmap code {0 31 32 63} {medro::bench::partner $code 4}
+} -result {4 35 28 59}
 
 # Run conditions
 

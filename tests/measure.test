@@ -281,6 +281,75 @@ test residual-6 {a code without neighbours fails} -body {
     trim_residual {32 0.1} 32
 } -returnCodes error -result {trim_residual: no neighbouring code of 32}
 
+# Sampling capacitance by Simpson's rule
+
+test simpson-1 {a capacitance that falls linearly with voltage gives its mean} -body {
+    sampling_capacitance 1.2e-12 1.1e-12 1.0e-12
+} -match near -result {1.1e-12 1e-20}
+
+test simpson-2 {the middle value weighs four times an end} -body {
+    sampling_capacitance 1.0e-12 2.0e-12 1.0e-12
+} -match near -result {1.6666667e-12 1e-19}
+
+test simpson-3 {a missing or garbled value fails} -body {
+    sampling_capacitance 1.0e-12 {} 1.0e-12
+} -returnCodes error -result {sampling_capacitance: "" is not a positive capacitance}
+
+test simpson-4 {a negative value fails} -body {
+    sampling_capacitance 1.0e-12 -1.0e-12 1.0e-12
+} -returnCodes error -result {sampling_capacitance: "-1.0e-12" is not a positive capacitance}
+
+# Trim DAC span and steps
+
+test dac-1 {one half: span and the largest and smallest relative steps} -body {
+    set figures [dac_figures {{100.0 101.0 103.0 104.0}}]
+    list [dict get $figures span] [dict get $figures step_max_pct] [dict get $figures step_min_pct]
+} -match near -result {{1.04 1.980198 0.970874} 1e-6}
+
+test dac-2 {the narrower span and the wider steps come from different halves} -body {
+    set figures [dac_figures {{100.0 101.0 102.0 110.0} {100.0 100.5 103.0 105.0}}]
+    list [dict get $figures span] [dict get $figures step_max_pct] [dict get $figures step_min_pct]
+} -match near -result {{1.05 7.843137 0.5} 1e-6}
+
+test dac-3 {the same halves in the other order} -body {
+    set figures [dac_figures {{100.0 100.5 103.0 105.0} {100.0 101.0 102.0 110.0}}]
+    list [dict get $figures span] [dict get $figures step_max_pct] [dict get $figures step_min_pct]
+} -match near -result {{1.05 7.843137 0.5} 1e-6}
+
+test dac-4 {a falling code shows as a negative smallest step} -body {
+    dict get [dac_figures {{100.0 102.0 101.0 103.0}}] step_min_pct
+} -match near -result {-0.980392 1e-6}
+
+test dac-5 {a garbled capacitance fails} -body {
+    dac_figures {{100.0 abc 102.0}}
+} -returnCodes error -result {dac_figures: "abc" is not a positive capacitance}
+
+test dac-6 {a half of one code fails} -body {
+    dac_figures {{100.0}}
+} -returnCodes error -result {dac_figures: a half needs two codes or more, got 1}
+
+test dac-7 {no halves fail} -body {
+    dac_figures {}
+} -returnCodes error -result {dac_figures: no halves}
+
+# Drift between two windows of periods
+
+test drift-1 {later periods longer: the frequency falls} -body {
+    drift {0.5 1.0 1.0 1.01 1.01} 2
+} -match near -result {-0.990099 1e-6}
+
+test drift-2 {later periods shorter: the frequency rises} -body {
+    drift {0.5 1.01 1.01 1.0 1.0} 2
+} -match near -result {1.0 1e-9}
+
+test drift-3 {steady periods give no drift} -body {
+    drift {1.0 1.0 1.0 1.0} 2
+} -result 0.0
+
+test drift-4 {too few periods for two windows fail} -body {
+    drift {1.0 1.0 1.0} 2
+} -returnCodes error -result {drift: need at least 4 periods, got 3}
+
 # Real ngspice output
 
 test ngspice-1 {a 25% pulse written by wrdata} -body {

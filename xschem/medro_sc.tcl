@@ -12,7 +12,11 @@ set extensionSides {2.385 2.465 2.550 2.635 2.725 2.820 2.915}
 
 # Effective share of a unit: selecting a unit adds its MIM less the parasitic that its idle
 # switches had put on the sampling node (fF, from the C_S bench at tt)
-set switchOffset 1.134
+set switchOffset 1.132
+
+# Effective C_S of one half at code 0 (fF, from the C_S bench at tt), for the trim search's
+# first guess
+set zeroCapacitance 1245.2
 
 # Benches read the table above and nothing else
 if {[info exists tableOnly]} {
@@ -20,7 +24,7 @@ if {[info exists tableOnly]} {
 }
 
 set fixedSide 1.75
-set fixedCount 160
+set fixedCount 159
 set intSide 29.83
 set intCount 11
 set shuntSide 28.55
@@ -125,39 +129,50 @@ for {set i 0} {$i < $shuntCount} {incr i} {
     mim CVX$i [expr {-300 + 120 * $i}] -780 vx vss $shuntSide
 }
 
-# Segment decoder, shared by both halves
-note -300 -640 "Segment decoder: ebK is high while the segment number trim5..trim3 is K or less, eK is its inverse"
+# Segment decoder, shared by both halves: eK is high while the segment number trim5..trim3
+# exceeds K, from gates on the inverted bits (e3 is trim5 itself)
+note -300 -640 "Segment decoder: eK is high while the segment number trim5..trim3 exceeds K"
 note -300 -620 "Static gates of minimum devices; they switch only when the code changes"
 inverter XIB0 -300 -560 trim0 trimb0
 inverter XIB1 -210 -560 trim1 trimb1
 inverter XIB2 -120 -560 trim2 trimb2
-nor XE0 0 -560 {trim5 trim4 trim3} eb0
-nor XE1 300 -560 {trim5 trim4} eb1
-aoi21 XE2 510 -560 trim4 trim3 trim5 eb2
-inverter XE3 810 -560 trim5 eb3
-oai21 XE4 900 -560 trim4 trim3 trim5 eb4
-nand XE5 1200 -560 {trim5 trim4} eb5
-nand XE6 1410 -560 {trim5 trim4 trim3} eb6
-for {set k 0} {$k < 7} {incr k} {
-    inverter XEI$k [expr {1710 + 90 * $k}] -560 eb$k e$k
-}
+inverter XIB3 -30 -560 trim3 trimb3
+inverter XIB4 60 -560 trim4 trimb4
+inverter XIB5 150 -560 trim5 trimb5
+nand XE0 240 -560 {trimb5 trimb4 trimb3} e0
+nand XE1 510 -560 {trimb5 trimb4} e1
+oai21 XE2 690 -560 trimb4 trimb3 trimb5 e2
+aoi21 XE4 960 -560 trimb4 trimb3 trimb5 e4
+nor XE5 1230 -560 {trimb5 trimb4} e5
+nor XE6 1410 -560 {trimb5 trimb4 trimb3} e6
 
-# Group selects: segment k's bit j is on above segment k, or in segment k with the bit set
-note -300 -360 "selKJ = eK or (eK-1 and trimJ); seg 0 has no lower segment and seg 7 no upper one"
+# Group selects: segment k's bit j is on above segment k, or in segment k with the bit set,
+# which is e(k-1) while the bit is high and e(k) while it is low
+note -300 -360 "selKJ = trimJ ? e(K-1) : eK, by a pair of transmission gates; e(-1) is vdd and e7 is vss"
+proc segment_above {k} {
+    expr {$k == 3 ? "trim5" : "e$k"}
+}
+proc pass {name x y a b gate gateb} {
+    nmos ${name}N $x $y $a $gate $b
+    pmos ${name}P $x [expr {$y - 110}] $a $gateb $b
+}
 set x -300
 for {set k 0} {$k < 8} {incr k} {
     for {set bit 0} {$bit < 3} {incr bit} {
         set out sel$k$bit
+        set lower [expr {$k == 0 ? "vdd" : [segment_above [expr {$k - 1}]]}]
+        set upper [expr {$k == 7 ? "vss" : [segment_above $k]}]
         if {$k == 0} {
-            nand XS$k$bit $x -300 [list eb0 trimb$bit] $out
-            incr x 200
-        } elseif {$k == 7} {
-            nor XS$k$bit $x -300 [list eb6 trimb$bit] $out
-            incr x 200
+            pmos XS${k}${bit}LP $x -300 $out trimb$bit vdd
         } else {
-            oai21 XS$k$bit $x -300 eb[expr {$k - 1}] trimb$bit eb$k $out
-            incr x 290
+            pass XS${k}${bit}L $x -190 $out $lower trim$bit trimb$bit
         }
+        if {$k == 7} {
+            nmos XS${k}${bit}UN [expr {$x + 90}] -190 $out trimb$bit vss
+        } else {
+            pass XS${k}${bit}U [expr {$x + 90}] -190 $out $upper trimb$bit trim$bit
+        }
+        incr x 200
     }
 }
 
@@ -197,7 +212,7 @@ foreach half {A B} dump {1 2} charge {2 1} {
             incr x [expr {140 + 50 * (1 << $bit)}]
         }
         if {$k < 7} {
-            group $half ${k}x $x [expr {$row + 60}] $top e$k 1 [lindex $extensionSides $k]
+            group $half ${k}x $x [expr {$row + 60}] $top [segment_above $k] 1 [lindex $extensionSides $k]
             incr x 190
         }
     }

@@ -13,10 +13,10 @@ namespace eval ::medro::bench {
     variable trimVdd 1.8
     variable midCode 32
 
-    # One low-range trim LSB as a share of C_S at code 32: 10.9 fF against 1.61 pF in
-    # each half. Above code 32 the unit is 17.3 fF, 1.6 times the low one.
-    variable unitShare 0.00664
-    variable upperRatio 1.60
+    # Trim DAC map from the design's segment table, filled in below
+    variable lsbUnits {}
+    variable extensionUnits {}
+    variable zeroCapacitance {}
 
     # Periods that a locked figure averages, and lock runs that one trim search may take
     variable periodCount 20
@@ -25,6 +25,53 @@ namespace eval ::medro::bench {
     # Spread below which a record counts as locked
     variable settledSpread 0.05
 }
+
+# Effective unit capacitances (fF) from the segment table at the head of the generator. The
+# MIM formula is the kit's typical one, and each unit loses the parasitic that its idle
+# switches had added, so the sum over the selected units is affine in C_S.
+proc ::medro::bench::segment_table {path} {
+    if {![file isfile $path]} {
+        error "bench: segment table $path: no such file"
+    }
+    set reader [interp create -safe]
+    $reader expose source
+    $reader eval {set tableOnly 1}
+    if {[catch {$reader eval [list source $path]} message]} {
+        interp delete $reader
+        error "bench: segment table $path: $message"
+    }
+    foreach name {lsbSides extensionSides switchOffset zeroCapacitance} {
+        if {![$reader eval [list info exists $name]]} {
+            interp delete $reader
+            error "bench: segment table $path: no $name"
+        }
+        set $name [$reader eval [list set $name]]
+    }
+    interp delete $reader
+    if {[llength $lsbSides] != 8 || [llength $extensionSides] != 7} {
+        error "bench: segment table $path: need 8 LSB sides and 7 extension sides,\
+            got [llength $lsbSides] and [llength $extensionSides]"
+    }
+    foreach value [list {*}$lsbSides {*}$extensionSides $switchOffset $zeroCapacitance] {
+        if {![string is double -strict $value] || $value < 0.0} {
+            error "bench: segment table $path: \"$value\" is not a size"
+        }
+    }
+    set unit {{side offset} {expr {2.0 * ($side - 0.025) ** 2 + 0.76 * ($side - 0.025) - $offset}}}
+    dict create \
+        lsb [lmap side $lsbSides {apply $unit $side $switchOffset}] \
+        extension [lmap side $extensionSides {apply $unit $side $switchOffset}] \
+        zero $zeroCapacitance
+}
+
+proc ::medro::bench::use_table {table} {
+    variable lsbUnits [dict get $table lsb]
+    variable extensionUnits [dict get $table extension]
+    variable zeroCapacitance [dict get $table zero]
+}
+
+::medro::bench::use_table [::medro::bench::segment_table \
+    [file join $::medro::bench::root xschem medro_sc.tcl]]
 
 # Read one variable that signoff sets for a command bench
 proc ::medro::bench::setting {name} {
@@ -148,6 +195,26 @@ proc ::medro::bench::lock_figures {path vdd {count {}}} {
         ripple_mv [expr {1e3 * ($high - $low)}]
 }
 
+# Drift of a locked record: the last count periods against the count before them, as a
+# magnitude. The earlier window must start no sooner than earliest (s).
+proc ::medro::bench::drift_figures {path vdd earliest {count {}}} {
+    variable periodCount
+    if {$count eq ""} {
+        set count $periodCount
+    }
+    set wave [medro::measure::read_waveform $path {time v(clk_out)}]
+    set rises [medro::measure::crossings [dict get $wave time] [dict get $wave v(clk_out)] \
+        [expr {0.5 * $vdd}] rise [expr {0.1 * $vdd}]]
+    set drift [medro::measure::drift [medro::measure::periods $rises] $count]
+    set start [lindex $rises end-[expr {2 * $count}]]
+    if {$start < $earliest} {
+        error "bench: drift windows start at [format %.1f [expr {1e6 * $start}]] us,\
+            before [format %.1f [expr {1e6 * $earliest}]] us"
+    }
+    dict create drift_pct [expr {abs($drift)}] drift_signed_pct $drift \
+        drift_start_us [expr {1e6 * $start}]
+}
+
 # Run the oscillator from a warm start and measure it once locked. A record whose
 # last periods still drift is run once more from the control voltage it reached.
 proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.83} {stop 40}} {
@@ -170,31 +237,25 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.83} {stop 40}} {
     return $figures
 }
 
-# Position of a code on the capacitance scale, in low-range units
+# Capacitance that a code adds above code 0 (fF): whole segments below its own, each seven
+# LSB units and an extension unit, then its own LSB units
 proc ::medro::bench::position {code} {
-    variable midCode
-    variable upperRatio
-    if {$code <= $midCode} {
-        return [expr {double($code)}]
+    variable lsbUnits
+    variable extensionUnits
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "bench: trim code \"$code\" is not in 0 to 63"
     }
-    expr {$midCode + ($code - $midCode) * $upperRatio}
+    set segment [expr {$code >> 3}]
+    set sum 0.0
+    for {set k 0} {$k < $segment} {incr k} {
+        set sum [expr {$sum + 7 * [lindex $lsbUnits $k] + [lindex $extensionUnits $k]}]
+    }
+    expr {$sum + ($code & 7) * [lindex $lsbUnits $segment]}
 }
 
 # Frequency that the fit predicts at a code
 proc ::medro::bench::predict {offset slope code} {
     expr {1.0 / ($offset + $slope * [position $code])}
-}
-
-# Range of a code: trim5 switches between two unit arrays
-proc ::medro::bench::range_of {code} {
-    expr {$code < $::medro::bench::midCode ? "low" : "high"}
-}
-
-# Measured codes that lie in the same range as a code
-proc ::medro::bench::in_range {measured code} {
-    dict filter $measured script {key value} {
-        expr {[range_of $key] eq [range_of $code]}
-    }
 }
 
 # Search the trim code at 27 C and 1.8 V, computing it from the mid-code run
@@ -203,7 +264,7 @@ proc ::medro::bench::trim_search {} {
     variable trimTemp
     variable trimVdd
     variable midCode
-    variable unitShare
+    variable zeroCapacitance
     variable trimRuns
 
     set measured [dict create]
@@ -212,26 +273,19 @@ proc ::medro::bench::trim_search {} {
     set vctrl [dict get $run vctrl_v]
     dict set measured $midCode $middle
 
-    # Predict from the design's unit share, 1/f being linear in the capacitance
-    set slope [expr {$unitShare / $middle}]
-    set offset [expr {1.0 / $middle - $slope * [position $midCode]}]
-    set guess [best $offset $slope]
+    # Predict from the design's map, 1/f being linear in the capacitance
+    set slope [expr {1.0 / ($middle * ($zeroCapacitance + [position $midCode]))}]
+    set guess [best [expr {$slope * $zeroCapacitance}] $slope]
     if {$guess == $midCode} {
-        set guess [expr {$midCode - 1}]
+        set guess [partner $midCode 1]
     }
 
-    # Fit only codes of one range, since the boundary between the arrays is not a unit step
+    # Refit on every measured code, since the map holds across segments
     while {[dict size $measured] < $trimRuns} {
         if {![dict exists $measured $guess]} {
             dict set measured $guess [dict get [lock_run trim$guess $guess $trimTemp $trimVdd $vctrl] f_mhz]
-            continue
         }
-        set local [in_range $measured $guess]
-        if {[dict size $local] < 2} {
-            set guess [partner $guess]
-            continue
-        }
-        lassign [fit $local] offset slope
+        lassign [fit $measured] offset slope
         set next [best $offset $slope]
         if {[dict exists $measured $next]} {
             break
@@ -239,12 +293,9 @@ proc ::medro::bench::trim_search {} {
         set guess $next
     }
 
-    # Choose the measured code nearest the target, with neighbours from its range's fit
+    # Choose the measured code nearest the target, with neighbours from the fit
     set chosen [nearest $measured]
-    set local [in_range $measured $chosen]
-    if {[dict size $local] >= 2} {
-        lassign [fit $local] offset slope
-    }
+    lassign [fit $measured] offset slope
     set errors [dict create]
     foreach code [list [expr {$chosen - 1}] $chosen [expr {$chosen + 1}]] {
         if {$code < 0 || $code > 63} {
@@ -264,13 +315,10 @@ proc ::medro::bench::trim_search {} {
         vctrl_v $vctrl
 }
 
-# Another code in the same range, a distance away toward the middle of that range
+# Another code a distance away, toward the middle of the code range
 proc ::medro::bench::partner {code {distance 3}} {
     variable midCode
-    if {[range_of $code] eq "low"} {
-        return [expr {$code + $distance < $midCode ? $code + $distance : $code - $distance}]
-    }
-    expr {$code - $distance >= $midCode ? $code - $distance : $code + $distance}
+    expr {$code < $midCode ? $code + $distance : $code - $distance}
 }
 
 # Measured code whose frequency lies nearest the target

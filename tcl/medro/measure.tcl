@@ -5,7 +5,7 @@ package provide medro::measure 1.0
 
 namespace eval ::medro::measure {
     namespace export read_waveform crossings periods frequency spread duty_cycle \
-        settling_time time_constant worst trim_residual
+        settling_time time_constant worst trim_residual sampling_capacitance dac_figures drift
 }
 
 proc ::medro::measure::mean {values} {

@@ -72,10 +72,13 @@ proc clear_signoff {} {
     cd $::start
 }
 
-# Stand in for the oscillator with f = gain / (zero + position(code)), with zero in fF and
-# the gain set by the frequency at code 32. The search's first guess uses the design's code 0
+# Stand in for the oscillator with f = gain / (zero + position(code)) on a table of units
+# near the design's, with zero in fF and the gain set by the frequency at code 32. The search's first guess uses the design's code 0
 # capacitance, which a die may differ from (default: the die's own).
 proc die {f32 zero {design {}}} {
+    set ::savedUnits [list $::medro::bench::lsbUnits $::medro::bench::extensionUnits]
+    set ::medro::bench::lsbUnits {11 12 13 14 15 16 17 18}
+    set ::medro::bench::extensionUnits {11.7 12.7 13.7 14.7 15.7 16.7 17.7}
     set gain [expr {$f32 * ($zero + [medro::bench::position 32])}]
     set ::die [list $gain $zero]
     set ::runs {}
@@ -91,6 +94,7 @@ proc die {f32 zero {design {}}} {
 }
 
 proc restore {} {
+    lassign $::savedUnits ::medro::bench::lsbUnits ::medro::bench::extensionUnits
     set ::medro::bench::zeroCapacitance $::savedZero
     rename ::medro::bench::lock_run {}
     rename ::savedLockRun ::medro::bench::lock_run
@@ -201,6 +205,48 @@ test map-3 {a code outside 0 to 63 fails} -body {
     medro::bench::position 64
 } -returnCodes error -result {bench: trim code "64" is not in 0 to 63}
 
+# Drift of a locked record
+
+test drift-1 {steady windows of 10 periods show no drift, starting at 11.75 us} -body {
+    figures [medro::bench::drift_figures $locked 1.8 5e-6 10] {drift_pct drift_start_us}
+} -match near -result {{0.0 11.75} 1e-9}
+
+test drift-2 {windows of 13 periods take in one 1 us start-up period, a rise of 1.538 %} -body {
+    figures [medro::bench::drift_figures $locked 1.8 0 13] {drift_pct drift_signed_pct}
+} -match near -result {{1.538462 -1.538462} 1e-5}
+
+test drift-3 {windows that start too soon after the warm start fail} -body {
+    medro::bench::drift_figures $locked 1.8 20e-6 10
+} -returnCodes error -result {bench: drift windows start at 11.8 us, before 20.0 us}
+
+test drift-4 {a record without the clock fails} -body {
+    medro::bench::drift_figures [file join $cases triangle.txt] 1.8 0 10
+} -returnCodes error -match glob -result {*no column "v(clk_out)"*}
+
+# C_S bench log
+
+proc cs_log {codes} {
+    set lines {}
+    foreach code $codes {
+        lappend lines "leak $code -1.${code}E-12 2.0E-12" "cs $code vx 1.2E-12 1.3E-12" \
+            "cs $code mid 1.${code}E-12 1.2E-12" "cs $code vdd 1.0E-12 1.1E-12"
+    }
+    join $lines \n
+}
+
+test cs-1 {each half's capacitance by Simpson's rule and its leakage, in code order, from lines in any order} -body {
+    set table [medro::bench::cs_table "ngspice banner\n[cs_log {1 0}]\nend" 2]
+    concat {*}[dict get $table capacitance] {*}[dict get $table leakage]
+} -match near -result {{1.0333333e-12 1.1e-12 1.2e-12 1.2e-12 -1.0e-12 -1.1e-12 2.0e-12 2.0e-12} 1e-18}
+
+test cs-2 {a missing code fails} -body {
+    medro::bench::cs_table [cs_log {0 1}] 3
+} -returnCodes error -result {bench: C_S log has no line "leak 2"}
+
+test cs-3 {a garbled value fails} -body {
+    medro::bench::cs_table "[cs_log {0}]\ncs 1 vx 1.2E-12 nan(ind)" 2
+} -returnCodes error -result {bench: C_S log line "cs 1 vx 1.2E-12 nan(ind)" holds no two numbers}
+
 # Trim fit
 
 proc period_of {offset slope code} {
@@ -238,47 +284,47 @@ test fit-6 {a single code fails} -body {
 # Trim search on a synthetic die
 
 test trim-1 {nominal die at 0.998 MHz keeps code 32, checked against code 31} -setup {
-    die 0.998 1252.4
+    die 0.998 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {32 {32 31} {-0.2000 0.4415 0.4415 0.9980}}
+} -cleanup restore -result {32 {32 31} {-0.2000 0.4488 0.4488 0.9980}}
 
 test trim-2 {fast die at 1.1 MHz moves up to code 43 in two runs} -setup {
-    die 1.10 1252.4
+    die 1.10 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {43 {32 43} {0.0333 0.4340 0.4340 1.0003}}
+} -cleanup restore -result {43 {32 43} {-0.1878 0.4423 0.4423 0.9981}}
 
 test trim-3 {slow die at 0.9 MHz moves down to code 20} -setup {
-    die 0.90 1252.4
+    die 0.90 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {20 {32 20} {-0.2231 0.4304 0.4304 0.9978}}
+} -cleanup restore -result {20 {32 20} {0.0081 0.4409 0.4409 1.0001}}
 
 test trim-3b {a die with more fixed capacitance than the design misses the first guess and refits} -setup {
-    die 0.95 1500 1252.4
+    die 0.95 1500 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {25 {32 26 25} {0.0800 0.3819 0.3819 1.0008}}
+} -cleanup restore -result {25 {32 26 25} {0.1973 0.3918 0.3918 1.0020}}
 
 test trim-3c {a die with less fixed capacitance overshoots the other way and refits} -setup {
-    die 1.05 1100 1252.4
+    die 1.05 1100 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
-} -cleanup restore -result {37 {32 38 37} {0.1256 0.4692 0.4692 1.0013}}
+} -cleanup restore -result {37 {32 38 37} {0.0089 0.4800 0.4800 1.0001}}
 
 test trim-4 {every run is at 27 C and 1.8 V, later runs start from the first vctrl} -setup {
-    die 0.95 1500 1252.4
+    die 0.95 1500 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [lmap run $::runs {lrange $run 0 2}] [lmap run $::runs {format %.3f [lindex $run 3]}] \
@@ -286,20 +332,20 @@ test trim-4 {every run is at 27 C and 1.8 V, later runs start from the first vct
 } -cleanup restore -result {{{32 27 1.8} {26 27 1.8} {25 27 1.8}} {0.800 0.632 0.632} 0.632}
 
 test trim-5 {a die far too fast ends on code 63 with a large error} -setup {
-    die 2.0 1252.4
+    die 2.0 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct}]
-} -cleanup restore -result {63 {32 63} {53.2077 0.6436 53.2077}}
+} -cleanup restore -result {63 {32 63} {52.6907 0.6401 52.6907}}
 
 test trim-6 {a die far too slow ends on code 0 with a large error} -setup {
-    die 0.6 1252.4
+    die 0.6 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [dict get $trim code] [lmap run $::runs {lindex $run 0}] \
         [rounded $trim {error_pct half_step_pct residual_pct}]
-} -cleanup restore -result {0 {32 0} {-20.9301 0.3472 20.9301}}
+} -cleanup restore -result {0 {32 0} {-20.6656 0.3460 20.6656}}
 
 test trim-7 {the real lock run is back in place} -body {
     info args ::medro::bench::lock_run

@@ -422,13 +422,21 @@ test simulate-2 {the deck holds its title, the includes and the lines in order} 
 } -body {
     medro::bench::simulate order [list "vsupply a 0 {vdd}" "xload a 0 medro_load" {*}$control]
     set lines [split [string trim [read_file [file join $folder order.sp]]] \n]
-    list [lrange $lines 0 4] [lrange $lines 5 6] [lindex $lines end]
+    list [lrange $lines 0 5] [lrange $lines 6 7] [lindex $lines end]
 } -cleanup clear_signoff -result [list [list {* MEDRO order} \
     ".include \"[file join $scratch order header.spice]\"" \
     ".include \"[file join $scratch order netlist.spice]\"" \
     ".include \"[file join $top spice medro_core.spice]\"" \
-    ".include \"[file join $top spice medro_osc.spice]\""] \
+    ".include \"[file join $top spice medro_osc.spice]\"" .option\ klu] \
     {{vsupply a 0 {vdd}} {xload a 0 medro_load}} .end]
+
+test simulate-2b {a deck of one cell leaves the parents out} -setup {
+    set folder [signoff_folder alone $header $netlist]
+} -body {
+    medro::bench::simulate alone [list "vsupply a 0 {vdd}" "xload a 0 medro_load" {*}$control] 0
+    set lines [split [string trim [read_file [file join $folder alone.sp]]] \n]
+    lrange $lines 3 4
+} -cleanup clear_signoff -result {{.option klu} {vsupply a 0 {vdd}}}
 
 test simulate-3 {a file that ngspice writes by a relative name lands in SIGNOFF_DIR} -setup {
     set folder [signoff_folder relative $header $netlist]

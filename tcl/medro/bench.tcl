@@ -95,6 +95,9 @@ proc ::medro::bench::simulate {name lines {parents 1}} {
         lappend text ".include \"$root/spice/medro_core.spice\"" \
             ".include \"$root/spice/medro_osc.spice\""
     }
+
+    # KLU factors the large trim network faster than the default solver, with the same steps
+    lappend text ".option klu"
     lappend text {*}$lines .end
     set channel [open $deck w]
     puts $channel [join $text \n]
@@ -222,7 +225,7 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.83} {stop 40}} {
     foreach attempt {1 2} {
         set lines [conditions $code $temp $vdd]
         lappend lines ".ic v(xosc.vctrl)=$vctrl v(xosc.xrelax.vgate)=$vctrl v(xosc.vx)=[expr {0.7 * $vdd}]" \
-            .control "tran 0.5n ${stop}u 0 2n" \
+            .control "set num_threads=1" "tran 0.5n ${stop}u 0 2n" \
             "set wr_singlescale" "set wr_vecnames" \
             "wrdata $name.dat v(clk_out) v(xosc.vctrl) i(vsupply)" .endc
         simulate $name $lines

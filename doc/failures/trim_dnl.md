@@ -15,3 +15,9 @@ start the floating version settles within the same record (spread 0.011% at ss).
 Deselected groups float behind their off NMOS again, which leaves only a junction in series
 with the units, and the switches are minimum width. With 9.8 fF units the two steps
 became 0.85 and 0.45 LSB (osc bench at tt, before the units were last resized).
+
+## Later
+Floating groups were pumped below ground at each dump and drifted for hundreds of
+microseconds, so the segmented DAC that replaced this one gives every unit its own select
+NMOS and bypass PMOS (repeated with each unit, so a group's parasitics scale with its
+weight), and no plate floats in any code.

@@ -17,3 +17,7 @@ trim5 also selects the unit of the lower five bits: 10.9 fF below code 32, and 3
 plus 17.3 fF a step from code 32 on. Within each range the steps are binary. The trim
 search fits only codes of one range, because the step from 31 to 32 crosses between the
 arrays.
+
+## Later
+The two ranges left a step of 1.07% of C_S at code 32. The segmented DAC that replaced them
+keeps every step under 0.9% over a span of 1.72, with code 100000 near 0.957 MHz at tt.

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # Switched-capacitor network generator
-#
-# Types out xschem/medro_sc.sch. Run it from the project root after changing a size here.
 
 # Segment table: unit side of each segment's LSB and extension units (um). Segment k holds
 # binary groups of 1, 2 and 4 LSB units, used while the segment number trim5..trim3 equals k
@@ -16,15 +14,14 @@ set switchOffset 1.132
 
 # Effective C_S of one half at code 0 (fF, from the C_S bench at tt), for the trim search's
 # first guess
-set zeroCapacitance 1245.2
+set zeroCapacitance 1252.1
 
 # Benches read the table above and nothing else
 if {[info exists tableOnly]} {
     return
 }
 
-set fixedSide 1.75
-set fixedCount 159
+set fixedSide 23.88
 set intSide 29.83
 set intCount 11
 set shuntSide 28.55
@@ -198,12 +195,13 @@ foreach half {A B} dump {1 2} charge {2 1} {
     fet nfet_01v8 MD${half}N -150 $row vx phi${dump} $top vss 4 0.5
     note 0 [expr {$row - 40}] "Precharge to vdd, full gate drive; L=0.5 for leakage at 125 C"
     fet pfet_01v8 MC${half} 0 $row $top phi${charge}b vdd vdd 4 0.5
-    note 150 [expr {$row - 60}] "Fixed part of C_S: $fixedCount units of the trim units' size, so that area and edge corners move it as they move the units"
-    note 150 [expr {$row - 40}] "MF repeats the unit; its mismatch is common to every code"
-    mim CF${half} 150 $row $top vss $fixedSide $fixedCount
+    note 150 [expr {$row - 60}] "Fixed part of C_S, one plate: the cap corners move a large plate by about 12% and the small trim units by 18%,"
+    note 150 [expr {$row - 40}] "but small MIMs here would move all of C_S by 19% and widen the untrimmed spread past the trim range"
+    mim CF${half} 150 $row $top vss $fixedSide
 
-    note 300 [expr {$row - 60}] "Trim units: a selected unit has its bottom plate on vss; an idle unit has both plates on the sampling node through the lvt bypass"
-    note 300 [expr {$row - 40}] "Select NMOS L=4: the idle units' leakage path from vx at 125 C; bypass L=1: at L=0.35 a selected unit's bypass leaks 0.7 uA at Vgs=0 during precharge at ff, 125 C"
+    note 300 [expr {$row - 60}] "Trim units: a selected unit has its bottom plate on vss; an idle unit has both plates on the sampling node through its bypass PMOS"
+    note 300 [expr {$row - 40}] "Select NMOS L=1: the idle units' leakage path from vx, 17 pA a unit at ff, 125 C"
+    note 300 [expr {$row - 20}] "Bypass standard PMOS 0.42/0.15: an lvt bypass leaks 0.7 uA at Vgs=0 while the half precharges at ff, 125 C"
     set x 300
     for {set k 0} {$k < 8} {incr k} {
         set side [lindex $lsbSides $k]

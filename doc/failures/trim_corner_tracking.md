@@ -1,21 +1,29 @@
-# Trim steps that move with the cap corner
+# Trim span and steps that move with the cap corner
 
 ## Symptom
-Sized at tt to 0.9% steps and a span of 1.73, the segmented DAC measured in the C_S bench a
-span of 1.61 at ff and 1.80 at ss, with the largest step 0.82% at ff and 1.00% at ss.
+Sized at tt to steps of 0.88% and a span of 1.72, the segmented DAC measured in the C_S bench
+(schematic, 12 samples) a span of 1.660 at ff and a largest step of 0.97% at ss.
 
 ## Cause
-Three parts of C_S move differently between corners. The kit's cap corners scale the MIM
-area term by about 11% but its edge term from 0.03 to 0.35 fF/um, and move the edge by
-45 nm, so a 2.5 um unit moves by +17% and -18% while a 23 um plate moves by +12% and -12%.
-The switch parasitics on the sampling node (the idle units' bypass channels and junctions)
-follow the transistors, not the MIM. The bypass of the first cut (lvt, L=1) made those
-parasitics a fifth of C_S at code 0.
+Three parts of C_S move differently between the kit's corners. The cap corners scale the
+MIM area term by about 11%, but the edge term runs from 0.03 to 0.35 fF/um and the edge
+moves by 45 nm, so a trim unit of 2.3 to 2.9 um moves by +17% and -18% while the 24 um fixed
+plate moves by +12% and -12%. The switch parasitics on the sampling node (the idle units'
+bypass channels and junctions) follow the transistors. At ss the units therefore grow
+faster than C_S and the steps widen, and at ff the reverse shrinks the span.
+
+## What was tried
+Building the fixed part from small MIMs of the units' size (159 of 1.75 um, one instance
+with MF) made span and steps track: span 1.712 to 1.722 and largest step 0.884% to 0.900%
+at tt, ss and ff over 12 samples. But C_S as a whole then moved by +21% and -18% with the cap
+corner, so code 100000 locked at 0.738 MHz at ss and 1.328 MHz at ff (osc bench), against
+0.797 and 1.256 MHz with one plate. That widens the untrimmed spread from 1.58:1 to 1.80:1,
+past what any 6-bit DAC with 0.9% steps can cover, so the range bench would fail at ss
+and ff.
 
 ## Fix
-The bypass became a minimum standard PMOS (see the note on trim bypass leakage), which cut
-the parasitic per unit from 4.6 to 1.1 fF at tt. The fixed part of C_S is one kit MIM of
-1.75 um repeated 159 times (MF), whose larger edge share moves it slightly more than the
-units, so it also takes up the parasitics that do not move. With 1.5 um units the steps
-leaned the other way (0.87% at ss, 0.90% at ff), and 1.75 um balanced them: span 1.716 to
-1.720 and largest step 0.884% to 0.896% at tt, ss and ff (C_S bench, schematic).
+The fixed part is one plate again (23.88 um), because the locked trim range needs C_S to
+move as little as possible with the cap corner. The C_S rows for span at ff and for the
+largest step at ss stay unmet with this DAC, with the figures in the sign-off table. A DAC
+that meets both would need trim units whose edge share matches the plate's, which at
+0.9% of C_S they cannot have.

@@ -5,8 +5,8 @@
 # binary groups of 1, 2 and 4 LSB units, used while the segment number trim5..trim3 equals k
 # and kept on above it, and one extension unit that is on above k, so every code adds
 # exactly one unit or carries within one segment.
-set lsbSides {2.315 2.395 2.475 2.560 2.645 2.735 2.830 2.930}
-set extensionSides {2.385 2.465 2.550 2.635 2.725 2.820 2.915}
+set lsbSides {2.325 2.405 2.485 2.570 2.645 2.735 2.830 2.930}
+set extensionSides {2.395 2.475 2.560 2.650 2.725 2.820 2.915}
 
 # Effective share of a unit: selecting a unit adds its MIM less the parasitic that its idle
 # switches had put on the sampling node (fF, from the C_S bench at tt)
@@ -14,14 +14,14 @@ set switchOffset 1.132
 
 # Effective C_S of one half at code 0 (fF, from the C_S bench at tt), for the trim search's
 # first guess
-set zeroCapacitance 1252.1
+set zeroCapacitance 1248.7
 
 # Benches read the table above and nothing else
 if {[info exists tableOnly]} {
     return
 }
 
-set fixedSide 23.88
+set fixedSide 23.845
 set intSide 29.83
 set intCount 11
 set shuntSide 28.55

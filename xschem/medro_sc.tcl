@@ -5,8 +5,8 @@
 # binary groups of 1, 2 and 4 LSB units, used while the segment number trim5..trim3 equals k
 # and kept on above it, and one extension unit that is on above k, so every code adds
 # exactly one unit or carries within one segment.
-set lsbSides {2.325 2.405 2.485 2.570 2.645 2.735 2.830 2.930}
-set extensionSides {2.395 2.475 2.560 2.650 2.725 2.820 2.915}
+set lsbSides {2.325 2.405 2.485 2.570 2.665 2.755 2.850 2.950}
+set extensionSides {2.395 2.475 2.560 2.650 2.745 2.840 2.935}
 
 # Effective share of a unit: selecting a unit adds its MIM less the parasitic that its idle
 # switches had put on the sampling node (fF, from the C_S bench at tt)

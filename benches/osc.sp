@@ -17,7 +17,7 @@ rsupply supply_source vdd 10
 * after the warm start: 3.5 us at ss (1.4 V), 1.6 us at tt, 1.3 us at ff
 .param stop={vdd < 1.5 ? 90u : (vdd < 1.9 ? 62u : 50u)}
 .option klu
-.tran 0.5n {stop} 0 2n
+.tran 0.5n {stop} 0 10n
 
 .control
 set num_threads=1

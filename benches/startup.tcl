@@ -9,7 +9,7 @@ set vdd [medro::bench::setting VDD]
 
 # Ramp from zero with every node at zero, so the bias starts from its zero-current state
 set lines [medro::bench::conditions $code $temp $vdd ramp 10]
-lappend lines .control "set num_threads=1" "tran 0.5n 80u 0 2n" "set wr_singlescale" "set wr_vecnames" \
+lappend lines .control "set num_threads=1" "tran 0.5n 80u 0 10n" "set wr_singlescale" "set wr_vecnames" \
     "wrdata startup.dat v(clk_out)" .endc
 medro::bench::simulate startup $lines
 

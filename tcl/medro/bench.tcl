@@ -224,8 +224,11 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.83} {stop 40}} {
     variable settledSpread
     foreach attempt {1 2} {
         set lines [conditions $code $temp $vdd]
+
+        # Cap the step at 10 ns. Against 2 ns it moved the locked frequency by 0.005% at tt
+        # and cut the run time by a quarter.
         lappend lines ".ic v(xosc.vctrl)=$vctrl v(xosc.xrelax.vgate)=$vctrl v(xosc.vx)=[expr {0.7 * $vdd}]" \
-            .control "set num_threads=1" "tran 0.5n ${stop}u 0 2n" \
+            .control "set num_threads=1" "tran 0.5n ${stop}u 0 10n" \
             "set wr_singlescale" "set wr_vecnames" \
             "wrdata $name.dat v(clk_out) v(xosc.vctrl) i(vsupply)" .endc
         simulate $name $lines

@@ -14,7 +14,7 @@ proc run {bench corner} {
     global config out
     puts "crossings: $bench at $corner"
     flush stdout
-    set status [catch {exec signoff sim $config $bench --corner $corner 2>@1} output]
+    set status [catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} output]
     set channel [open [file join $out $bench-$corner.txt] w]
     puts $channel $output
     close $channel

@@ -29,7 +29,7 @@ proc run {bench corner} {
 }
 
 set lines [list "# Crossings" "" \
-    "Each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out, from \`make crossings\` (signoff sim on benches/crossings.toml, schematic netlists unless a cell's layout key is set), run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. The first line of each entry is what the bench printed, and the rows below it are signoff's table for that run. A run that failed is kept with its message." "" \
+    "Each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out, from \`make crossings\` (signoff sim on benches/crossings.toml, the drawn core extracted and the other cells schematic), run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. The first line of each entry is what the bench printed, and the rows below it are signoff's table for that run. A run that failed is kept with its message. The rows that the specification gives at typical only (osc_typ and idd) are judged at each crossing too, because a corner named on the command line replaces each row's own corners, so their status there says nothing." "" \
     "| Corner | Process | Supply | Temperature | Passives |" "|---|---|---|---|---|" \
     "| slow_cold | ss | 1.4 V | -40 C | typical |" \
     "| fast_hot_low | ff | 1.4 V | 125 C | low |" \

@@ -1,8 +1,8 @@
 # Trim span and steps that move with the cap corner
 
 ## Symptom
-Sized at tt to steps of 0.88% and a span of 1.72, the segmented DAC measured in the C_S bench
-(schematic, 12 samples) a span of 1.660 at ff and a largest step of 0.97% at ss.
+Sized at tt to steps of 0.88% to 0.89% and a span of 1.72, the segmented DAC measured in the
+C_S bench (schematic, 12 samples) a span of 1.667 at ff and a largest step of 0.98% at ss.
 
 ## Cause
 Three parts of C_S move differently between the kit's corners. The cap corners scale the
@@ -22,8 +22,9 @@ past what any 6-bit DAC with 0.9% steps can cover, so the range bench would fail
 and ff.
 
 ## Fix
-The fixed part is one plate again (23.88 um), because the locked trim range needs C_S to
-move as little as possible with the cap corner. The C_S rows for span at ff and for the
-largest step at ss stay unmet with this DAC, with the figures in the sign-off table. A DAC
-that meets both would need trim units whose edge share matches the plate's, which at
-0.9% of C_S they cannot have.
+The fixed part is one plate again (23.845 um), because the locked trim range needs C_S to
+move as little as possible with the cap corner. The C_S rows for span at ff (1.667) and for
+the largest step at ss (0.979%) stay unmet with this DAC. At the ss trim point (27 C, 1.8 V)
+the largest step is 0.96%, so the residual after trim stays under 0.5%. A DAC that meets
+both rows would need trim units whose edge share matches the plate's, which at 0.9% of C_S
+they cannot have.

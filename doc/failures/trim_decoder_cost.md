@@ -17,4 +17,6 @@ Each group select is a pair of transmission gates that pass the thermometer bit 
 segment below or of its own segment, chosen by the LSB, and the thermometer is decoded from
 the inverted segment bits with trim5 serving as e3 directly. The decoder fell to 134
 devices. The bench decks use the KLU solver, which keeps the time steps of the default
-solver and cut a 10 us record from 27.9 s to 22.8 s.
+solver and cut a 10 us record from 27.9 s to 22.8 s. The osc bench at tt now takes 153 to
+168 s for its 62 us record (with one other simulation beside it), against 55 s for 70 us
+before the segmented DAC, so the DAC still makes each lock run about three times as costly.

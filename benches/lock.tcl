@@ -13,7 +13,7 @@ set vdd [medro::bench::setting VDD]
 set next [medro::bench::partner $code 4]
 set lines [medro::bench::conditions $code $temp $vdd next_code $next step_time 15u]
 lappend lines ".ic v(xosc.vctrl)=[dict get $trim vctrl_v] v(xosc.xrelax.vgate)=[dict get $trim vctrl_v] v(xosc.vx)=[expr {0.7 * $vdd}]" \
-    .control "set num_threads=1" "tran 0.5n 60u 0 10n" "set wr_singlescale" "set wr_vecnames" \
+    .control "set num_threads=1" "tran 0.5n 60u 0 2n" "set wr_singlescale" "set wr_vecnames" \
     "wrdata lock.dat v(clk_out)" .endc
 medro::bench::simulate lock $lines
 

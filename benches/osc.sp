@@ -17,7 +17,10 @@ rsupply supply_source vdd 10
 * after the warm start: 3.5 us at ss (1.4 V), 1.6 us at tt, 1.3 us at ff
 .param stop={vdd < 1.5 ? 90u : (vdd < 1.9 ? 62u : 50u)}
 .option klu
-.tran 0.5n {stop} 0 10n
+
+* Keep the 2 ns step that the lock runs give up. At 10 ns the drift figure read 0.004% of
+* numerical noise at ss.
+.tran 0.5n {stop} 0 2n
 
 .control
 set num_threads=1

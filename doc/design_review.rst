@@ -143,7 +143,8 @@ covers each case.
        and R_D leaves each chain with its count, so the merged netlists are identical.
      - The specification's layout fault is not caught
      - The planted slip moves one strip from R_D's chain into R_T's (13 and 27 strips)
-     - LVS of medro_rarray and rarray_vref with the fault strip_moved
+     - LVS of medro_rarray and rarray_vref, with the faults strip_moved_lvs and
+       strip_moved_vref
    * - 18
      - A linear 6-bit C-DAC spanning 1.76:1 has a largest step of 1.2% of the smallest
        C_S, so the error after trim can reach 0.6%. A single die per corner can hide this.

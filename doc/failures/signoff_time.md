@@ -18,7 +18,15 @@ The lock runs use the KLU solver and cap their time step at 10 ns instead of 2 n
 the larger step moved the locked frequency by 0.005%, the spread of 20 periods from 0.004%
 to 0.011% and the drift figure from 0.00002% to 0.0003%, all far inside their rows, and cut
 the run time by a quarter. A looser reltol of 1e-3 was tried and refused, because the
-spread rose to 0.19% at reltol 1e-3 alone and to 1.3% with the larger step.
+spread rose to 0.19% at reltol 1e-3 alone and to 1.3% with the larger step. The osc and
+lock benches keep the 2 ns step. The drift figure compares two windows of one record to
+0.005%, and at 10 ns it read 0.0043% at ss against 0.0002% at 2 ns. After the lock bench's
+trim step to code 31 at tt, the 10 ns step left a spurious period pattern of 0.7% that
+never settled, so the time-constant fit failed, while at 2 ns the spread was 0.002% and
+tau 1.76 us. The mean period of the two runs differed by 0.05% (extracted core,
+2026-12-25). The trim, range, supply and startup benches keep 10 ns, because they use only
+mean frequencies or a 2% settling band, and a lock run whose spread exceeds 0.05% is run
+again from where it ended.
 The sign-off run is still longer than its aim. The next savings are the trim search's first
 warm start, which is the same for every process corner today, so the fast corner's first
 lock run often needs a second attempt, and shorter records where the loop has settled.

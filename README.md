@@ -183,7 +183,7 @@ runs of the committed benches on the extracted core, osc and lock at every corne
 | bias_start | at most 20 us | 6.35 | 8.82 | 9.27 | 15.15 | 7.22 | 7.42 |
 | bias_restart | at most 20 us | 2.56 | 2.67 | 3.63 | 3.72 | 0.92 | 1.07 |
 | startup_current | at most 100 nA | 28.8 | 28.8 | 0.44 | 0.44 | 67.2 | 67.2 |
-| fll_tau | at most 10 us | not run | 1.76 | not run | LOCK_SS | not run | LOCK_FF |
+| fll_tau | at most 10 us | not run | 1.76 | not run | 3.79 | not run | 1.05 |
 | ota_pm at 1.4 / 1.98 V | at least 55 deg | 75.5 / 73.4 | 75.3 / 73.3 | 80.0 / 78.8 | 79.9 / 78.6 | 71.0 / 68.9 | 71.1 / 69.1 |
 | cs_span, C(63)/C(0), worst sample | at least 1.70 | 1.724 | (schematic cell) | 1.785 | | 1.667 | |
 | cs_step_max, worst sample | at most 0.9 % | 0.895 | | 0.979 | | 0.858 | |

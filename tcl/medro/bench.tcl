@@ -225,9 +225,9 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.83} {stop 40}} {
     foreach attempt {1 2} {
         set lines [conditions $code $temp $vdd]
 
-        # Cap the step at 10 ns, which cuts the run time by a quarter. Against 2 ns the mean
-        # frequency moved by 0.005% at code 32 and 0.05% at code 31 (tt), where the larger
-        # step also adds a spurious period pattern of 0.7% that a second attempt absorbs.
+        # Cap the step at 10 ns, which cuts the run time by a quarter. At some codes the
+        # larger step adds a spurious period pattern of up to 1%, but against 2 ns the mean
+        # frequency moved by only 0.005% at code 32 and 0.05% at code 31 (tt).
         lappend lines ".ic v(xosc.vctrl)=$vctrl v(xosc.xrelax.vgate)=$vctrl v(xosc.vx)=[expr {0.7 * $vdd}]" \
             .control "set num_threads=1" "tran 0.5n ${stop}u 0 10n" \
             "set wr_singlescale" "set wr_vecnames" \

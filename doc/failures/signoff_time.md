@@ -25,8 +25,10 @@ trim step to code 31 at tt, the 10 ns step left a spurious period pattern of 0.7
 never settled, so the time-constant fit failed, while at 2 ns the spread was 0.002% and
 tau 1.76 us. The mean period of the two runs differed by 0.05% (extracted core,
 2026-12-25). The trim, range, supply and startup benches keep 10 ns, because they use only
-mean frequencies or a 2% settling band, and a lock run whose spread exceeds 0.05% is run
-again from where it ended.
+mean frequencies or a 2% settling band. The same spurious pattern shows in some of their
+lock runs (a spread of 0.9% at code 61 at the ff trim point), so a run's spread there is no
+measure of its lock, and each such run is repeated once from where it ended, which costs
+time.
 The sign-off run is still longer than its aim. The next savings are the trim search's first
 warm start, which is the same for every process corner today, so the fast corner's first
 lock run often needs a second attempt, and shorter records where the loop has settled.

@@ -4,148 +4,185 @@ K {}
 V {}
 S {}
 E {}
-T {Relaxation core} -400 -420 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -380 -360 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -380 -330 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -380 -300 0 0 {name=p3 lab=vctrl}
-C {devices/iopin.sym} -380 -270 0 0 {name=p4 lab=vbn}
-C {devices/iopin.sym} -380 -240 0 0 {name=p5 lab=vbp}
-C {devices/iopin.sym} -380 -210 0 0 {name=p6 lab=osc}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MVI W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=ndi}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vgate}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=ndeg}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-T {L=8 with 100 k in its source: lock near 0.82 V} 40 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -200 0 0 {name=MPD W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 -230 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 240 -200 0 0 {name=l6 lab=ndi}
-C {devices/lab_pin.sym} 280 -170 0 1 {name=l7 lab=ndi}
-C {devices/lab_pin.sym} 280 -200 0 1 {name=l8 lab=vdd}
-T {lvt: headroom at 1.4 V, L=4: matching} 300 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -200 0 0 {name=MPS W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 -230 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 500 -200 0 0 {name=l10 lab=ndi}
-C {devices/lab_pin.sym} 540 -170 0 1 {name=l11 lab=nsrc}
-C {devices/lab_pin.sym} 540 -200 0 1 {name=l12 lab=vdd}
-T {+I, copy of MPD} 560 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -200 0 0 {name=MPW W=0.84 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 -230 0 1 {name=l13 lab=nsrc}
-C {devices/lab_pin.sym} 760 -200 0 0 {name=l14 lab=swb}
-C {devices/lab_pin.sym} 800 -170 0 1 {name=l15 lab=ramp}
-C {devices/lab_pin.sym} 800 -200 0 1 {name=l16 lab=vdd}
-T {L=1: off leakage at ff} 820 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -200 0 0 {name=MNW W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -230 0 1 {name=l17 lab=ramp}
-C {devices/lab_pin.sym} 1020 -200 0 0 {name=l18 lab=swb}
-C {devices/lab_pin.sym} 1060 -170 0 1 {name=l19 lab=nsnk}
-C {devices/lab_pin.sym} 1060 -200 0 1 {name=l20 lab=vss}
-T {discharge switch} 1080 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MNS W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -230 0 1 {name=l21 lab=nsnk}
-C {devices/lab_pin.sym} 1280 -200 0 0 {name=l22 lab=vgate}
-C {devices/lab_pin.sym} 1320 -170 0 1 {name=l23 lab=sdeg}
-C {devices/lab_pin.sym} 1320 -200 0 1 {name=l24 lab=vss}
-T {-I, same size and source resistor as MVI} 1340 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 20 0 0 {name=CR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -10 0 1 {name=l25 lab=ramp}
-C {devices/lab_pin.sym} 0 50 0 1 {name=l26 lab=vss}
-T {C_R 0.4 pF, 0.55 pF with gates} 40 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 20 0 0 {name=MP1 W=0.42 L=15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 -10 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 240 20 0 0 {name=l28 lab=ramp}
-C {devices/lab_pin.sym} 280 50 0 1 {name=l29 lab=xp}
-C {devices/lab_pin.sym} 280 20 0 1 {name=l30 lab=vdd}
-T {L=15: crossbar under 1 uA} 300 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 20 0 0 {name=MP2 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 -10 0 1 {name=l31 lab=xp}
-C {devices/lab_pin.sym} 500 20 0 0 {name=l32 lab=ramp}
-C {devices/lab_pin.sym} 540 50 0 1 {name=l33 lab=sch}
-C {devices/lab_pin.sym} 540 20 0 1 {name=l34 lab=vdd}
-T {output device} 560 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 20 0 0 {name=MP3 W=0.42 L=15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 -10 0 1 {name=l35 lab=xp}
-C {devices/lab_pin.sym} 760 20 0 0 {name=l36 lab=osc}
-C {devices/lab_pin.sym} 800 50 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 800 20 0 1 {name=l38 lab=vdd}
-T {ratio to MP1 sets VL} 820 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 20 0 0 {name=MN1 W=0.42 L=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -10 0 1 {name=l39 lab=xn}
-C {devices/lab_pin.sym} 1020 20 0 0 {name=l40 lab=ramp}
-C {devices/lab_pin.sym} 1060 50 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 1060 20 0 1 {name=l42 lab=vss}
-T {L=15: crossbar under 1 uA} 1080 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=MN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -10 0 1 {name=l43 lab=sch}
-C {devices/lab_pin.sym} 1280 20 0 0 {name=l44 lab=ramp}
-C {devices/lab_pin.sym} 1320 50 0 1 {name=l45 lab=xn}
-C {devices/lab_pin.sym} 1320 20 0 1 {name=l46 lab=vss}
-T {output device} 1340 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN3 W=0.42 L=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l48 lab=osc}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l49 lab=xn}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l50 lab=vss}
-T {ratio to MN1 sets VH} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MNL1 W=0.42 L=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 210 0 1 {name=l51 lab=ramp}
-C {devices/lab_pin.sym} 240 240 0 0 {name=l52 lab=vbn}
-C {devices/lab_pin.sym} 280 270 0 1 {name=l53 lab=nbl}
-C {devices/lab_pin.sym} 280 240 0 1 {name=l54 lab=vss}
-T {bleed, about 30 nA} 300 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=MNL2 W=0.42 L=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 210 0 1 {name=l55 lab=nbl}
-C {devices/lab_pin.sym} 500 240 0 0 {name=l56 lab=vbn}
-C {devices/lab_pin.sym} 540 270 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 540 240 0 1 {name=l58 lab=vss}
-T {bleed, series for low current} 560 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=MNI1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 210 0 1 {name=l59 lab=swb}
-C {devices/lab_pin.sym} 760 240 0 0 {name=l60 lab=sch}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 800 240 0 1 {name=l62 lab=vss}
-T {L=0.5: leakage at ff} 820 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 240 0 0 {name=MPI1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 210 0 1 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 1020 240 0 0 {name=l64 lab=sch}
-C {devices/lab_pin.sym} 1060 270 0 1 {name=l65 lab=swb}
-C {devices/lab_pin.sym} 1060 240 0 1 {name=l66 lab=vdd}
-T {L=1: leakage at ff} 1080 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 240 0 0 {name=MNI2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 210 0 1 {name=l67 lab=osc}
-C {devices/lab_pin.sym} 1280 240 0 0 {name=l68 lab=swb}
-C {devices/lab_pin.sym} 1320 270 0 1 {name=l69 lab=vss}
-C {devices/lab_pin.sym} 1320 240 0 1 {name=l70 lab=vss}
-T {drives feedback gates and osc} 1340 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MPI2 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} -20 460 0 0 {name=l72 lab=swb}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l73 lab=osc}
-C {devices/lab_pin.sym} 20 460 0 1 {name=l74 lab=vdd}
-T {drives feedback gates and osc} 40 510 0 0 0.2 0.2 {}
-T {Feedback gates MP3 and MN3 are driven from osc, not from sch, so that the Schmitt output} 0 620 0 0 0.2 0.2 {}
-T {carries only one gate and its edges stay fast.} 0 645 0 0 0.2 0.2 {}
-T {MNL1 and MNL2 pull the ramp to vss once I stops, to avoid the Schmitt trigger idling} 0 680 0 0 0.2 0.2 {}
-T {inside its window with crossbar current. They add about 2% to the duty cycle.} 0 705 0 0 0.2 0.2 {}
-T {L=15 is the longest input length, because the ss models fail to converge at L=20.} 0 740 0 0 0.2 0.2 {}
-T {vbp is not used. The long input devices limit the crossbar current instead.} 0 775 0 0 0.2 0.2 {}
-T {osc is high while the ramp rises.} 0 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 -100 0 0 {name=RF W=1 L=600 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -200 -130 0 1 {name=l90 lab=vctrl}
-C {devices/lab_pin.sym} -200 -70 0 1 {name=l91 lab=vgate}
-C {devices/lab_pin.sym} -220 -100 0 0 {name=l92 lab=vss}
-T {R_F 195 k, with C_F a 0.36 us lowpass} -180 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 60 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 30 0 1 {name=l93 lab=vgate}
-C {devices/lab_pin.sym} -200 90 0 1 {name=l94 lab=vss}
-T {C_F 1.85 pF: keeps the dump steps on vctrl out of the V-to-I} -180 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 -300 0 0 {name=RS1 W=1 L=307 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -200 -330 0 1 {name=l95 lab=ndeg}
-C {devices/lab_pin.sym} -200 -270 0 1 {name=l96 lab=vss}
-C {devices/lab_pin.sym} -220 -300 0 0 {name=l97 lab=vss}
-T {R_S 100 k: the V-to-I gain no longer follows the device's inversion level, so the loop tau stays within 2 to 6 us over the corners} -180 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RS2 W=1 L=307 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 -330 0 1 {name=l98 lab=sdeg}
-C {devices/lab_pin.sym} 1500 -270 0 1 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l100 lab=vss}
-T {R_S of the -I sink, matched to RS1} 1520 -300 0 0 0.2 0.2 {}
+T {Relaxation core} -600 -760 0 0 0.5 0.5 {}
+T {MPD, MPS lvt W/L 2/4: headroom at
+1.4 V, L=4 for matching. MPS is the
++I source, a copy of MPD.
+MVI W/L 1/8: L=8 with 100 k in its
+source, lock near 0.82 V.
+RS1 1/307: R_S 100 k. The V-to-I gain
+no longer follows the device's
+inversion level, so the loop tau stays
+within 2 to 6 us over the corners.} -580 -530 0 0 0.2 0.2 {}
+T {RF 1/600: R_F 195 k, with C_F
+a 0.36 us lowpass.
+CF 30x30: C_F 1.85 pF, keeps the dump
+steps on vctrl out of the V-to-I.} -580 -290 0 0 0.2 0.2 {}
+T {MPW lvt W/L 0.84/1: L=1 for off
+leakage at ff
+MNW W/L 0.5/0.15: discharge switch
+MNS W/L 1/8 and RS2 1/307: the -I sink,
+same size and source resistor as MVI} 90 -530 0 0 0.2 0.2 {}
+T {CR 14x14: C_R 0.4 pF,
+0.55 pF with gates} 240 -230 0 0 0.2 0.2 {}
+T {MNL1, MNL2 W/L 0.42/15:
+bleed, about 30 nA,
+in series for low current} 240 110 0 0 0.2 0.2 {}
+T {MP1 lvt, MN1 W/L 0.42/15: L=15 keeps
+the crossbar current under 1 uA
+MP2 lvt 0.42/0.35, MN2 0.42/0.5:
+output devices
+MP3 lvt 0.42/15: ratio to MP1 sets VL
+MN3 0.42/15: ratio to MN1 sets VH} 510 -30 0 0 0.2 0.2 {}
+T {MPI1 lvt 0.42/1,
+MNI1 0.42/0.5:
+L=1 and L=0.5 for
+leakage at ff} 850 -90 0 0 0.2 0.2 {}
+T {MPI2 lvt 1/1,
+MNI2 0.5/0.5:
+drive the feedback
+gates and osc} 1050 -90 0 0 0.2 0.2 {}
+T {Feedback gates MP3 and MN3 are driven from osc, not from sch, so that the Schmitt output
+carries only one gate and its edges stay fast.
+MNL1 and MNL2 pull the ramp to vss once I stops, to avoid the Schmitt trigger idling
+inside its window with crossbar current. They add about 2% to the duty cycle.
+L=15 is the longest input length, because the ss models fail to converge at L=20.
+vbp is not used. The long input devices limit the crossbar current instead.
+osc is high while the ramp rises.} -600 300 0 0 0.2 0.2 {}
+N -600 -560 1180 -560 {lab=vdd}
+N -600 240 1180 240 {lab=vss}
+N -600 -100 -510 -100 {lab=vctrl}
+N -450 -100 -380 -100 {lab=vgate}
+N -380 -100 -300 -100 {lab=vgate}
+N -300 -100 -260 -100 {lab=vgate}
+N -380 -100 -380 30 {lab=vgate}
+N -380 90 -380 240 {lab=vss}
+N -220 -70 -220 30 {lab=ndeg}
+N -220 90 -220 240 {lab=vss}
+N -220 -560 -220 -490 {lab=vdd}
+N -40 -560 -40 -490 {lab=vdd}
+N -180 -460 -110 -460 {lab=ndi}
+N -110 -460 -80 -460 {lab=ndi}
+N -110 -460 -110 -400 {lab=ndi}
+N -110 -400 -220 -400 {lab=ndi}
+N -220 -430 -220 -400 {lab=ndi}
+N -220 -400 -220 -130 {lab=ndi}
+N -40 -430 -40 -370 {lab=nsrc}
+N -40 -310 -40 -260 {lab=ramp}
+N -40 -260 -40 -210 {lab=ramp}
+N -80 -340 -80 -260 {lab=swb}
+N -80 -260 -80 -180 {lab=swb}
+N -40 -150 -40 -70 {lab=nsnk}
+N -300 -100 -300 -40 {lab=vgate}
+N -300 -40 -80 -40 {lab=vgate}
+N -40 -10 -40 30 {lab=sdeg}
+N -40 90 -40 240 {lab=vss}
+N -40 -260 60 -260 {lab=ramp}
+N 60 -260 220 -260 {lab=ramp}
+N 220 -260 460 -260 {lab=ramp}
+N 60 -260 60 -130 {lab=ramp}
+N 60 -70 60 240 {lab=vss}
+N 220 -260 220 -90 {lab=ramp}
+N 220 -30 220 30 {lab=nbl}
+N 220 90 220 240 {lab=vss}
+N 180 -60 180 0 {lab=vbn}
+N 180 0 180 60 {lab=vbn}
+N 500 -560 500 -500 {lab=vdd}
+N 500 -440 500 -410 {lab=xp}
+N 500 -410 500 -380 {lab=xp}
+N 500 -410 700 -410 {lab=xp}
+N 500 -320 500 -280 {lab=sch}
+N 500 -280 500 -240 {lab=sch}
+N 500 -180 500 -150 {lab=xn}
+N 500 -150 500 -120 {lab=xn}
+N 500 -150 700 -150 {lab=xn}
+N 500 -60 500 240 {lab=vss}
+N 460 -470 460 -350 {lab=ramp}
+N 460 -350 460 -260 {lab=ramp}
+N 460 -260 460 -210 {lab=ramp}
+N 460 -210 460 -90 {lab=ramp}
+N 700 -350 700 -320 {lab=vss}
+N 700 -210 700 -240 {lab=vdd}
+N 840 -560 840 -430 {lab=vdd}
+N 840 -370 840 -280 {lab=swb}
+N 840 -280 840 -190 {lab=swb}
+N 840 -130 840 240 {lab=vss}
+N 800 -400 800 -280 {lab=sch}
+N 800 -280 800 -160 {lab=sch}
+N 1040 -560 1040 -430 {lab=vdd}
+N 1040 -370 1040 -280 {lab=osc}
+N 1040 -280 1040 -190 {lab=osc}
+N 1040 -130 1040 240 {lab=vss}
+N 1000 -400 1000 -280 {lab=swb}
+N 1000 -280 1000 -160 {lab=swb}
+N 500 -280 800 -280 {lab=sch}
+N 840 -280 1000 -280 {lab=swb}
+N 1040 -280 1180 -280 {lab=osc}
+C {devices/iopin.sym} -600 -560 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -600 240 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -600 -100 0 0 {name=p3 lab=vctrl}
+C {devices/ipin.sym} -600 140 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} -600 180 0 0 {name=p5 lab=vbp}
+C {devices/opin.sym} 1180 -280 0 0 {name=p6 lab=osc}
+C {devices/lab_wire.sym} -340 -100 0 0 {name=l2 lab=vgate}
+C {devices/lab_wire.sym} -220 0 0 0 {name=l5 lab=ndeg}
+C {devices/lab_wire.sym} -220 -260 0 0 {name=l8 lab=ndi}
+C {devices/lab_wire.sym} -40 -400 0 0 {name=l12 lab=nsrc}
+C {devices/lab_pin.sym} -80 -260 0 0 {name=l13 lab=swb}
+C {devices/lab_wire.sym} -40 -110 0 0 {name=l14 lab=nsnk}
+C {devices/lab_wire.sym} -40 20 0 0 {name=l16 lab=sdeg}
+C {devices/lab_wire.sym} 300 -260 0 0 {name=l17 lab=ramp}
+C {devices/lab_wire.sym} 220 0 0 0 {name=l20 lab=nbl}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l21 lab=vbn}
+C {devices/lab_wire.sym} 600 -410 0 0 {name=l28 lab=xp}
+C {devices/lab_wire.sym} 600 -150 0 0 {name=l29 lab=xn}
+C {devices/lab_wire.sym} 740 -280 0 0 {name=l38 lab=sch}
+C {devices/lab_wire.sym} 940 -280 0 0 {name=l39 lab=swb}
+C {sky130_fd_pr/nfet_01v8.sym} -240 -100 0 0 {name=MVI W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -220 -100 0 1 {name=l3 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -460 0 1 {name=MPD W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -220 -460 0 0 {name=l6 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -460 0 0 {name=MPS W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -40 -460 0 1 {name=l7 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -340 0 0 {name=MPW W=0.84 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -40 -340 0 1 {name=l9 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -60 -180 0 0 {name=MNW W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 -180 0 1 {name=l10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -60 -40 0 0 {name=MNS W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 -40 0 1 {name=l11 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -100 0 0 {name=CR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -470 0 0 {name=MP1 W=0.42 L=15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 -470 0 1 {name=l22 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -350 0 0 {name=MP2 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 -350 0 1 {name=l23 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -380 0 0 {name=MP3 W=0.42 L=15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 700 -380 0 1 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 700 -320 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 660 -380 0 0 {name=l31 lab=osc}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -90 0 0 {name=MN1 W=0.42 L=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -90 0 1 {name=l25 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -210 0 0 {name=MN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -210 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -180 0 0 {name=MN3 W=0.42 L=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -180 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 700 -240 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 660 -180 0 0 {name=l33 lab=osc}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=MNL1 W=0.42 L=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l18 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNL2 W=0.42 L=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 60 0 1 {name=l19 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -160 0 0 {name=MNI1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 -160 0 1 {name=l34 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -400 0 0 {name=MPI1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 840 -400 0 1 {name=l35 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -160 0 0 {name=MNI2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 -160 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -400 0 0 {name=MPI2 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 -400 0 1 {name=l37 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -480 -100 3 0 {name=RF W=1 L=600 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -480 -80 0 1 {name=l1 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 60 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -220 60 0 0 {name=RS1 W=1 L=307 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -240 60 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -40 60 0 0 {name=RS2 W=1 L=307 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -60 60 0 0 {name=l15 lab=vss}

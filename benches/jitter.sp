@@ -55,6 +55,16 @@ vcode0 trim0 0 0
 xsc vdd2 0 vx2 out sc_phi1 sc_phi1b sc_phi2 sc_phi2b trim5 trim0 trim0 trim0 trim0 trim0 medro_sc
 xrelax2 vdd2_core 0 out vbn2 vbp2 osc2 medro_relax
 
+* Schmitt trigger with its feedback held, on its own supply
+* The ramp is forced and osc is held at its level before the trip, so the trigger's
+* first stage stays linear at its threshold. The charging devices are off.
+vsup3 vdd3 0 {vdd}
+vhalf half 0 {vdd/2}
+vramp3 ramp3 0 0 ac 0
+vosc3 osc3 0 {vdd}
+xcmp vdd3 0 0 0 vdd3 osc3 medro_relax
+vforce xcmp.ramp ramp3 0
+
 .control
 set num_threads=1
 save mid sense vctrl vcharge#branch
@@ -90,15 +100,79 @@ let gain_sq = mag(i(vcharge) / v(vctrl))^2
 delete all
 noise v(out) vinj dec 20 1k 100meg
 
+* trigger thresholds by bisection on the held trigger
+* A DC sweep of this deck steps gmin at every point and takes minutes. Each threshold
+* ends with the ramp's gain to the trigger's output at 1 kHz and the noise there,
+* integrated from 50 kHz, the loop bandwidth, and referred to the ramp by that gain.
+* upper threshold, osc high (plots ac3, noise5)
+set low = 0
+set high = 2
+repeat 15
+  let middle = ($low + $high) / 2
+  alter vramp3 dc = $&middle
+  op
+  let middle = ($low + $high) / 2
+  if v(xcmp.sch) < v(half)
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+end
+let threshold = ($low + $high) / 2
+echo "threshold_upper_v = $&threshold"
+alter vramp3 dc = $&threshold
+alter @vramp3[acmag] = 1
+save xcmp.sch
+ac lin 1 1k 1k
+let gain = mag(v(xcmp.sch))
+set gain = "$&gain"
+delete all
+noise v(xcmp.sch) vramp3 dec 20 50k 1g
+let noise_uv = 1e6 * onoise_total / $gain
+echo "trigger_noise_upper_uv = $&noise_uv"
+echo "trigger_gain_upper = $gain"
+set upper = "$&noise_uv"
+alter @vramp3[acmag] = 0
+
+* lower threshold, osc low (plots ac4, noise7)
+alter vosc3 dc = 0
+set low = 0
+set high = 2
+repeat 15
+  let middle = ($low + $high) / 2
+  alter vramp3 dc = $&middle
+  op
+  let middle = ($low + $high) / 2
+  if v(xcmp.sch) < v(half)
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+end
+let threshold = ($low + $high) / 2
+echo "threshold_lower_v = $&threshold"
+alter vramp3 dc = $&threshold
+alter @vramp3[acmag] = 1
+save xcmp.sch
+ac lin 1 1k 1k
+let gain = mag(v(xcmp.sch))
+set gain = "$&gain"
+delete all
+noise v(xcmp.sch) vramp3 dec 20 50k 1g
+let noise_uv = 1e6 * onoise_total / $gain
+echo "trigger_noise_lower_uv = $&noise_uv"
+echo "trigger_gain_lower = $gain"
+set lower = "$&noise_uv"
+alter @vramp3[acmag] = 0
+
 * combine over one period
 * sigma^2 = integral of [S_i + |G|^2 S_v] sinc^2(pi f T) f^2 / (f^2 + fL^2) df,
 * with T = 1 us and fL = 50 kHz, the loop bandwidth below which the lock tracks
 * out slow wander. This is an estimate, because ngspice has no periodic noise
-* analysis and its devices are silent in transient. The comparator's own input
-* noise is not in it, the charging current is sensed at mid-ramp only, and the
-* discharge half period is taken to carry the same noise. Poly resistors do make
-* noise in .noise (res_high_po and res_generic_po each give exactly 4kTR at
-* 27 C), so R_F and the bias resistors are counted.
+* analysis and its devices are silent in transient. The charging current is sensed
+* at mid-ramp only, and the discharge half period is taken to carry the same noise.
+* Poly resistors do make noise in .noise (res_high_po and res_generic_po each give
+* exactly 4kTR at 27 C), so R_F and the bias resistors are counted.
 setplot noise1
 let s_core = (onoise_spectrum / 1e3)^2
 let s_ota = noise3.onoise_spectrum^2
@@ -106,7 +180,14 @@ let x = pi * frequency * 1e-6
 let weight = (sin(x) / x)^2 * frequency^2 / (frequency^2 + 2.5e9)
 let variance = integ((s_core + ac2.gain_sq * s_ota) * weight)
 let i_charge = dc1.i_design
-let jit_pct = 100 * sqrt(vecmax(variance)) / i_charge
+
+* add the trigger's input noise at both thresholds
+* Each half period ends where the ramp crosses a threshold, so the trigger's noise
+* at that instant, over the ramp's slope, is a timing error of that half period alone.
+let slope = i_charge / (1e-12 * ac1.c_ramp_pf)
+let t_trigger_ps = 1e6 * sqrt($upper^2 + $lower^2) / slope
+let jit_pct = 100 * sqrt(vecmax(variance) / i_charge^2 + (1e-12 * t_trigger_ps / 1e-6)^2)
+let jit_current_pct = 100 * sqrt(vecmax(variance)) / i_charge
 let i_charge_ua = 1e6 * i_charge
 let vctrl_v = dc1.vctrl_v
 let ota_noise_uv = 1e6 * sqrt(vecmax(integ(s_ota)))
@@ -115,6 +196,8 @@ echo "i_charge_ua = $&i_charge_ua"
 echo "vctrl_v = $&vctrl_v"
 echo "ota_noise_uv = $&ota_noise_uv"
 echo "core_noise_na = $&core_noise_na"
+echo "t_trigger_ps = $&t_trigger_ps"
+echo "jit_current_pct = $&jit_current_pct"
 echo "jit_pct = $&jit_pct"
 .endc
 .end

@@ -6,7 +6,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated layout layout-png test run crossings clean
+.PHONY: all setup netlist generated layout layout-png plots test run crossings clean
 all: netlist generated layout
 
 setup:
@@ -40,6 +40,13 @@ layout:
 # Picture of the drawn core for the documents
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout doc/medro_core.png
+
+# Datasheet plots from recorded runs (needs rsvg-convert, from librsvg2-bin)
+plots: setup netlist layout
+	rm -rf build/plots
+	signoff sim signoff/medro.toml ota_pm --corner ff --at vdd=1.98 --out build/plots/ota_pm
+	signoff sim signoff/medro.toml startup --corner tt --out build/plots/startup
+	tclsh scripts/plots.tcl
 
 test: setup
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/all.tcl

@@ -56,6 +56,9 @@ ac dec 40 0.1 1e9
 let loop = -v(out) / v(inn)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_db loop_deg
 meas ac gain_db find loop_db at=0.1
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg when loop_db=0 fall=1

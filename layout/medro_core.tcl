@@ -590,6 +590,8 @@ proc draw_bias {} {
     set n sky130_fd_pr__nfet_01v8
 
     # PMOS row: M16A/B, M15, M16C/D with their rings close, then M13 and the sensor stack
+    # The stack's drain end faces the start-up devices, because every femtofarad on the sense
+    # node slows the start-up: a 200 um sense bus added 19 fF and 5 us at ss.
     set ytop 14.0
     set prow [devrow [list [list m16ab $p 1 13 2 0] [list m15 $p 1 13 1 2.2] [list m16cd $p 1 13 2 2.2] \
                           [list m13 $p 4 13 1 3.0] [list sense $p 0.42 20 8 3.0]] 0 $ytop up {t}]
@@ -622,7 +624,7 @@ proc draw_bias {} {
     hwire m2 [dict get $m16ab left] [dict get $sense right] $yvdd 0.6
     foreach dev [list $m1011 $m12 $ms2 $ms1] {ringbus $dev bottom}
     hwire m2 [dict get $m1011 left] [dict get $ms1 right] $yvss 0.6
-    foreach {dev k} [list $m16ab 1 $m15 1 $m16cd 1 $m13 1 $sense 0] {
+    foreach {dev k} [list $m16ab 1 $m15 1 $m16cd 1 $m13 1 $sense 8] {
         via1 [col $dev $k] [dict get $dev y]
         vwire m2 [col $dev $k] [dict get $dev y] $yvdd
     }
@@ -633,7 +635,7 @@ proc draw_bias {} {
 
     # drains to their buses
     foreach {dev k net} [list $m16ab 0 vbn $m16ab 2 vbn $m16cd 0 vbn $m16cd 2 vbn \
-                             $m15 0 rb_top $m13 0 vbp $sense 8 sense \
+                             $m15 0 rb_top $m13 0 vbp $sense 0 sense \
                              $m1011 0 rb_bot $m1011 2 vbn $m12 0 vbp $ms2 0 sense $ms1 0 rb_top] {
         tobus $net [col $dev $k] [dict get $dev y]
     }
@@ -644,7 +646,7 @@ proc draw_bias {} {
     gatebar $sense bottom 0 7
     gatebar $m1011 top 0 1
     foreach {dev k side net} [list $m16ab 0 bottom rb_top $m16cd 1 bottom rb_top $m15 0 bottom rb_bot \
-                                  $m13 0 bottom vbp $sense 0 bottom vbn \
+                                  $m13 0 bottom vbp $sense 7 bottom vbn \
                                   $m1011 1 top vbn $m12 0 top vbn $ms2 0 top vbn $ms1 0 top sense] {
         tobus $net [finger $dev $k] [dict get $dev $side]
     }

@@ -1,0 +1,214 @@
+// MEDRO real-number model
+
+`timescale 1ns / 1fs
+
+module medro_model (
+    input  real        vdd,
+    input  real        temp_c,
+    input  logic [5:0] trim,
+    output logic       clk_out,
+    output real        freq_hz
+);
+
+    // Divider ratio of R_T to R_D, fixed by the design's strip counts
+    localparam real a = 0.70;
+
+    // Longest step of the loop's integration, s
+    localparam real time_step = 50.0e-9;
+
+    localparam int count = 14;
+    string names[count];
+    real values[count];
+
+    // Parameters in SI units, the temperatures in C
+    real tnom;
+    real rh_r0, rh_tc1, rh_tc2, rh_head;
+    real rg_r0, rg_tc1, rg_tc2, rg_head;
+    real vos;
+    real cint;
+    real core_gain, core_zero, core_delay;
+    real c_s[64];
+
+    real vctrl;
+    real vx;
+    real i_h;
+    real i_g;
+    real last_rise;
+    real f_ramp;
+    real phase;
+    real step;
+    real elapsed;
+
+    // Resistance at a temperature, body on its fit and head without a TC
+    function automatic real resistance(input real r0, input real tc1, input real tc2,
+                                       input real head, input real temperature);
+        real dt;
+        dt = temperature - tnom;
+        return r0 * (1.0 + tc1 * dt + tc2 * dt * dt) + head;
+    endfunction
+
+    function automatic int index(input string name);
+        for (int k = 0; k < count; k++)
+            if (names[k] == name) return k;
+        return -1;
+    endfunction
+
+    // Split a line at white space into at most four words
+    string words[4];
+    int fields;
+
+    task automatic split(input string line);
+        string word;
+        fields = 0;
+        word = "";
+        for (int k = 0; k < 4; k++) words[k] = "";
+        for (int k = 0; k <= line.len(); k++) begin
+            // Compare codes, since Icarus reads "\r" as a plain r
+            if (k == line.len() || line[k] == 8'd32 || line[k] == 8'd9 || line[k] == 8'd10
+                    || line[k] == 8'd13) begin
+                if (word != "") begin
+                    if (fields < 4) words[fields] = word;
+                    fields++;
+                    word = "";
+                end
+            end else begin
+                word = {word, line.substr(k, k)};
+            end
+        end
+    endtask
+
+    // Read "name value" lines and 64 "cs CODE FARAD" lines; # starts a comment
+    task automatic load(input string path);
+        int file;
+        int code;
+        int column;
+        string line;
+        string name;
+        string first;
+        string second;
+        real value;
+        int slot;
+        bit seen[64];
+        bit found[count];
+
+        names = '{"tnom", "rh_r0", "rh_tc1", "rh_tc2", "rh_head", "rg_r0", "rg_tc1", "rg_tc2",
+                  "rg_head", "vos", "cint", "core_gain", "core_zero", "core_delay"};
+        for (code = 0; code < 64; code++) seen[code] = 0;
+        for (slot = 0; slot < count; slot++) found[slot] = 0;
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "medro_model: cannot open parameter file %s", path);
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0) break;
+            for (column = 0; column < line.len(); column++)
+                if (line[column] == "#") break;
+            line = line.substr(0, column - 1);
+            split(line);
+            if (fields == 0) continue;
+            name = words[0];
+            first = words[1];
+            second = words[2];
+
+            if (name == "cs") begin
+                if (fields != 3 || $sscanf(first, "%d", code) != 1 || $sscanf(second, "%g", value) != 1)
+                    $fatal(1, "medro_model: garbled line in %s: %s", path, line);
+                if (code < 0 || code > 63)
+                    $fatal(1, "medro_model: trim code %0d out of range in %s", code, path);
+                c_s[code] = value;
+                seen[code] = 1;
+            end else begin
+                slot = index(name);
+                if (slot < 0) $fatal(1, "medro_model: unknown parameter %s in %s", name, path);
+                if (fields != 2 || $sscanf(first, "%g", value) != 1)
+                    $fatal(1, "medro_model: garbled line in %s: %s", path, line);
+                values[slot] = value;
+                found[slot] = 1;
+            end
+        end
+        $fclose(file);
+
+        for (slot = 0; slot < count; slot++)
+            if (!found[slot]) $fatal(1, "medro_model: parameter %s missing from %s", names[slot], path);
+        for (code = 0; code < 64; code++)
+            if (!seen[code]) $fatal(1, "medro_model: cs of code %0d missing from %s", code, path);
+
+        tnom = values[0];
+        rh_r0 = values[1];
+        rh_tc1 = values[2];
+        rh_tc2 = values[3];
+        rh_head = values[4];
+        rg_r0 = values[5];
+        rg_tc1 = values[6];
+        rg_tc2 = values[7];
+        rg_head = values[8];
+        vos = values[9];
+        cint = values[10];
+        core_gain = values[11];
+        core_zero = values[12];
+        core_delay = values[13];
+    endtask
+
+    // Lock equation terms at the present supply and temperature
+    task automatic balance();
+        vx = a * vdd + vos;
+        i_h = vx / resistance(rh_r0, rh_tc1, rh_tc2, rh_head, temp_c);
+        i_g = (vdd - vx) / resistance(rg_r0, rg_tc1, rg_tc2, rg_head, temp_c);
+    endtask
+
+    // Integrate a charge into C_int, the OTA's output held between the rails
+    task automatic integrate(input real charge);
+        vctrl = vctrl + charge / cint;
+        if (vctrl < 0.0) vctrl = 0.0;
+        if (vctrl > vdd) vctrl = vdd;
+    endtask
+
+    // Wait a time in seconds, and keep the time that really passed after rounding
+    task automatic wait_for(input real seconds);
+        realtime start;
+        start = $realtime;
+        #(seconds * 1.0e9);
+        elapsed = ($realtime - start) * 1.0e-9;
+    endtask
+
+    initial begin
+        string path;
+
+        clk_out = 1'b0;
+        freq_hz = 0.0;
+        last_rise = -1.0;
+        vctrl = 0.0;
+        if (!$value$plusargs("medro_params=%s", path))
+            $fatal(1, "medro_model: no +medro_params=PATH given");
+        load(path);
+        void'($value$plusargs("medro_vctrl=%g", vctrl));
+
+        // One half period a pass: the ramp runs from vctrl, the comparator answers late,
+        // then one SC half dumps
+        forever begin
+            phase = 0.0;
+            while (phase < 0.5 - 1.0e-9) begin
+                balance();
+                f_ramp = core_gain * (vctrl - core_zero);
+                step = time_step;
+                if (f_ramp > 0.0 && (0.5 - phase) / f_ramp < step) step = (0.5 - phase) / f_ramp;
+                wait_for(step);
+                if (f_ramp > 0.0) phase = phase + f_ramp * elapsed;
+                integrate((i_h - i_g) * elapsed);
+            end
+
+            // The ramp overshoots its threshold for t_d and takes as long to come back
+            wait_for(2.0 * core_delay);
+            integrate((i_h - i_g) * elapsed);
+
+            clk_out = ~clk_out;
+            if (clk_out) begin
+                if (last_rise >= 0.0) freq_hz = 1.0e9 / ($realtime - last_rise);
+                last_rise = $realtime;
+            end
+            balance();
+            integrate(-0.5 * c_s[trim] * (vdd - vx));
+        end
+    end
+
+endmodule

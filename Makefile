@@ -6,7 +6,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated layout layout-png test run crossings clean
+.PHONY: all setup netlist generated layout layout-png test run crossings logic lint flow retune clean
 all: netlist generated layout
 
 setup:
@@ -50,6 +50,21 @@ run: setup netlist
 # Run each block's shortest bench at the crossings, outside CI
 crossings: setup netlist
 	tclsh scripts/crossings.tcl
+
+# Trim register: lint, reset test and testbench around the model
+logic:
+	tclsh benches/logic.tcl
+
+lint:
+	verilator --lint-only -Wall -Irtl rtl/medro_trim.sv
+
+# Place and route the trim register with the stock OpenROAD flow
+flow:
+	tclsh benches/flow.tcl
+
+# Regenerate the retune table from the model and record the frequency with and without it
+retune:
+	tclsh scripts/retune_table.tcl
 
 clean:
 	rm -rf build

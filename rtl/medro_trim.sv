@@ -70,8 +70,9 @@ module medro_trim #(
         end
     end
 
-    // Drive the factory pins until the first edge. An asynchronous reset can only load a
-    // constant, so the reset clears running instead of loading factory_code into trim_q.
+    // Pass the factory pins through until trim_q has been loaded. An asynchronous reset can
+    // only load a constant into a flop, so it clears running instead of loading factory_code
+    // into trim_q.
     assign trim = running ? trim_q : factory_code;
 
 endmodule

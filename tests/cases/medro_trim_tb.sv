@@ -34,7 +34,7 @@ module medro_trim_pair #(
             changes++;
             if ($realtime != last_edge) begin
                 failures++;
-                $display("FAIL trim changed to %0d at %0t ns, off the clock edge at %0t ns",
+                $display("FAIL %m: trim changed to %0d at %0.3f ns, off the clock edge at %0.3f ns",
                     trim, $realtime, last_edge);
             end
         end
@@ -223,7 +223,9 @@ module medro_trim_tb;
         retune.cycles(8);
         retune.check(factory, "retune off again");
 
-        // Clamps and signs on the second pair, whose factory code is changed under reset
+        // Clamps and signs on the second pair, whose factory code is changed under reset, so the
+        // first pair's asynchronous reset is no longer watched
+        retune.watching = 1'b0;
         for (int index = 0; index < 4; index++) begin
             rst_n = 1'b0;
             clamps.watching = 1'b0;

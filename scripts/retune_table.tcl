@@ -1,0 +1,368 @@
+# Temperature retune table from the model
+
+namespace eval ::medro::retune {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable target 1.0e6
+}
+
+# Temperature that a code of the radio stands for
+proc ::medro::retune::bin_temp {code} {
+    expr {-40.0 + 11.0 * $code}
+}
+
+# Code that the radio sends at a temperature: the nearest bin
+proc ::medro::retune::temp_code {temp} {
+    set code [expr {int(round(($temp + 40.0) / 11.0))}]
+    expr {$code < 0 ? 0 : $code > 15 ? 15 : $code}
+}
+
+proc ::medro::retune::clamp {code} {
+    expr {$code < 0 ? 0 : $code > 63 ? 63 : $code}
+}
+
+# Error from 1.00 MHz, percent
+proc ::medro::retune::error_pct {freq} {
+    variable target
+    if {![string is double -strict $freq] || $freq <= 0} {
+        error "not a frequency: $freq"
+    }
+    expr {100.0 * ($freq / $target - 1.0)}
+}
+
+# The error of largest size in a list, with its sign
+proc ::medro::retune::worst {errors} {
+    if {[llength $errors] == 0} {
+        error "no errors to compare"
+    }
+    set worst [lindex $errors 0]
+    foreach value $errors {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Corners and their supplies from the limits file's [[corner]] tables
+proc ::medro::retune::corners {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set corners [dict create]
+    set name {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set name {}
+            set inside [expr {$line eq {[[corner]]}}]
+        } elseif {[info exists inside] && $inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            dict set corners $name {}
+        } elseif {$name ne {} && [regexp {^vdd\s*=\s*(\S+)} $line -> vdd]} {
+            if {![string is double -strict $vdd]} {
+                error "$path: corner $name has a supply that is not a number: $vdd"
+            }
+            dict set corners $name $vdd
+        }
+    }
+    if {[dict size $corners] == 0} {
+        error "$path: no corners"
+    }
+    dict for {name vdd} $corners {
+        if {$vdd eq {}} {
+            error "$path: corner $name has no supply"
+        }
+    }
+    return $corners
+}
+
+# Settled frequencies from the sweep's output, keyed by "code temp vdd"
+proc ::medro::retune::parse_points {text count} {
+    set points [dict create]
+    set reported -1
+    foreach line [split $text \n] {
+        if {[string match "point *" $line]} {
+            if {![regexp {^point (\d+) (\S+) (\S+) (\S+)$} $line -> code temp vdd freq]
+                    || ![string is double -strict $temp] || ![string is double -strict $vdd]
+                    || ![string is double -strict $freq] || $freq <= 0} {
+                error "unreadable point: $line"
+            }
+            dict set points [list $code [format %.2f $temp] [format %.4f $vdd]] $freq
+        } elseif {[regexp {^points = (\d+)$} $line -> reported]} {
+        }
+    }
+    if {$reported != $count || [dict size $points] != $count} {
+        error "the sweep reported $reported points and printed [dict size $points], not $count"
+    }
+    return $points
+}
+
+proc ::medro::retune::lookup {points code temp vdd} {
+    set key [list $code [format %.2f $temp] [format %.4f $vdd]]
+    if {![dict exists $points $key]} {
+        error "no settled frequency at code $code, $temp C, $vdd V"
+    }
+    dict get $points $key
+}
+
+# Compile the sweep testbench around the model once
+proc ::medro::retune::compile {work} {
+    variable root
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq {}} {
+            error "$tool is not installed"
+        }
+    }
+    file mkdir $work
+    set image [file join $work sweep.vvp]
+    exec iverilog -g2012 -o $image [file join $root model medro_model.sv] \
+        [file join $root tests cases medro_retune_sweep_tb.sv] 2>@1
+    return $image
+}
+
+# Settle the model at each point, a list of {code temp vdd}
+proc ::medro::retune::simulate {image work corner points} {
+    variable root
+    set params [file join $root model params $corner.txt]
+    if {![file readable $params]} {
+        error "no model parameters for corner $corner: $params"
+    }
+    set path [file join $work points_$corner.txt]
+    set channel [open $path w]
+    foreach point $points {
+        puts $channel [join $point " "]
+    }
+    close $channel
+    puts "retune: settling the model at [llength $points] points, corner $corner"
+    flush stdout
+    if {[catch {exec vvp -n $image +points=$path +medro_params=$params 2>@1} output]} {
+        error "the sweep at $corner failed: [string range $output end-400 end]"
+    }
+    parse_points $output [llength [lsort -unique $points]]
+}
+
+# Factory code: the one nearest 1.00 MHz at 27 C and 1.8 V
+proc ::medro::retune::factory_code {points} {
+    set best {}
+    for {set code 0} {$code < 64} {incr code} {
+        set error [expr {abs([error_pct [lookup $points $code 27 1.8]])}]
+        if {$best eq {} || $error < $bestError} {
+            set best $code
+            set bestError $error
+        }
+    }
+    return $best
+}
+
+# Sizes of errors, largest first
+proc ::medro::retune::ranked {errors} {
+    lsort -real -decreasing [lmap value $errors {expr {abs($value)}}]
+}
+
+# True if one ranked list beats another: a smaller worst error, then a smaller next one
+proc ::medro::retune::better {ranked rival} {
+    foreach value $ranked other $rival {
+        if {$value < $other} {
+            return 1
+        } elseif {$value > $other} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# Correction that minimises the worst error over the conditions of one bin. Each condition
+# is {points factory vdd}. A corner pinned at a clamp can make the worst error the same for
+# many corrections, so a tie goes to the smaller next error, then to the smaller correction.
+proc ::medro::retune::pick {conditions temp} {
+    set best {}
+    foreach correction [lsort -integer -command {apply {{a b} {
+            expr {abs($a) == abs($b) ? $a - $b : abs($a) - abs($b)}}}} [range -32 31]] {
+        set errors {}
+        foreach condition $conditions {
+            lassign $condition points factory vdd
+            set code [clamp [expr {$factory + $correction}]]
+            lappend errors [error_pct [lookup $points $code $temp $vdd]]
+        }
+        set order [ranked $errors]
+        if {$best eq {} || [better $order $bestOrder]} {
+            set best $correction
+            set bestOrder $order
+        }
+    }
+    list $best [lindex $bestOrder 0]
+}
+
+proc ::medro::retune::range {first last} {
+    set values {}
+    for {set value $first} {$value <= $last} {incr value} {
+        lappend values $value
+    }
+    return $values
+}
+
+# Signed six-bit literal for the include
+proc ::medro::retune::literal {value} {
+    if {$value < -32 || $value > 31} {
+        error "correction $value does not fit six signed bits"
+    }
+    expr {$value < 0 ? "-6'sd[expr {-$value}]" : "6'sd$value"}
+}
+
+proc ::medro::retune::write_include {path table factories} {
+    set entries {}
+    for {set code 15} {$code >= 0} {incr code -1} {
+        lappend entries [literal [lindex $table $code]]
+    }
+    set channel [open $path w]
+    puts $channel "// Retune table, generated by scripts/retune_table.tcl (make retune) from the model's"
+    puts $channel "// frequency against temperature; do not edit. Factory codes: [join [lmap {corner code} $factories {string cat $corner " " $code}] {, }]."
+    puts $channel "// Entry n, for bin n at [bin_temp 0] + 11 n C, sits in bits 6n+5 to 6n."
+    puts $channel "`define MEDRO_RETUNE_CORRECTIONS \{[join [lrange $entries 0 7] {, }], \\"
+    puts $channel "    [join [lrange $entries 8 15] {, }]\}"
+    close $channel
+}
+
+proc ::medro::retune::write_list {path table} {
+    set channel [open $path w]
+    for {set code 0} {$code < 16} {incr code} {
+        puts $channel [format "%d %.0f %d" $code [bin_temp $code] [lindex $table $code]]
+    }
+    close $channel
+}
+
+proc ::medro::retune::main {} {
+    variable root
+    set work [file join $root build retune]
+    set image [compile $work]
+    set corners [corners [file join $root signoff medro.limits.toml]]
+    set temps [lmap code [range 0 15] {bin_temp $code}]
+    set records [lmap step [range 0 33] {expr {-40.0 + 5.0 * $step}}]
+    set supplies {1.4 1.8 1.98}
+
+    # Settle every code at the trim point, the bins and the record's temperatures
+    set sweeps [dict create]
+    dict for {corner vdd} $corners {
+        set points {}
+        for {set code 0} {$code < 64} {incr code} {
+            lappend points [list $code 27.0 1.8]
+            foreach supply [lsort -unique [list $vdd 1.8]] {
+                foreach temp $temps {
+                    lappend points [list $code $temp $supply]
+                }
+            }
+        }
+        dict set sweeps $corner [simulate $image $work $corner [lsort -unique $points]]
+    }
+
+    # Pick each bin's correction over every corner at its own supply and at 1.8 V
+    set factories {}
+    dict for {corner vdd} $corners {
+        set factory [factory_code [dict get $sweeps $corner]]
+        dict set factories $corner $factory
+        puts "retune: factory code $factory at $corner"
+    }
+    set table {}
+    foreach temp $temps {
+        set conditions {}
+        dict for {corner vdd} $corners {
+            foreach supply [lsort -unique [list $vdd 1.8]] {
+                lappend conditions [list [dict get $sweeps $corner] [dict get $factories $corner] $supply]
+            }
+        }
+        lassign [pick $conditions $temp] correction error
+        lappend table $correction
+        puts [format "retune: %6.1f C correction %3d, worst error %.3f%%" $temp $correction $error]
+    }
+    write_include [file join $root rtl medro_retune_table.svh] $table $factories
+    write_list [file join $root model retune.txt] $table
+
+    # Record the frequency with and without the retune in 5 C steps at three supplies
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set summary {}
+    file mkdir [file join $root doc records]
+    dict for {corner vdd} $corners {
+        set factory [dict get $factories $corner]
+        set points {}
+        foreach supply $supplies {
+            foreach temp $records {
+                set retuned [clamp [expr {$factory + [lindex $table [temp_code $temp]]}]]
+                lappend points [list $factory $temp $supply] [list $retuned $temp $supply]
+            }
+        }
+        set settled [simulate $image $work $corner [lsort -unique $points]]
+        set channel [open [file join $root doc records retune_$corner.csv] w]
+        puts $channel "temp_c,vdd,f_without_hz,f_with_hz"
+        foreach supply $supplies {
+            set without {}
+            set with {}
+            foreach temp $records {
+                set retuned [clamp [expr {$factory + [lindex $table [temp_code $temp]]}]]
+                set plain [lookup $settled $factory $temp $supply]
+                set tuned [lookup $settled $retuned $temp $supply]
+                lappend without [error_pct $plain]
+                lappend with [error_pct $tuned]
+                puts $channel [format "%.0f,%.2f,%.1f,%.1f" $temp $supply $plain $tuned]
+            }
+            dict set summary $corner $supply [list [worst $without] [worst $with]]
+        }
+        close $channel
+    }
+    write_report [file join $root doc retune.md] $summary $factories $table $date
+}
+
+proc ::medro::retune::write_report {path summary factories table date} {
+    set rows {}
+    set worstWith {}
+    dict for {corner supplies} $summary {
+        dict for {supply pair} $supplies {
+            lassign $pair without with
+            lappend worstWith $with
+            lappend rows [format "| %s | %d | %.2f | %+.2f | %+.2f |" $corner \
+                [dict get $factories $corner] $supply $without $with]
+        }
+    }
+    set entries [join [lmap code [range 0 15] {
+        format "| %d | %.0f | %+d |" $code [bin_temp $code] [lindex $table $code]}] \n]
+    set verdict [expr {abs([worst $worstWith]) <= 1.0
+        ? "With the retune, every corner holds within 1% at all three supplies."
+        : "With the retune, the worst error is [format %+.2f [worst $worstWith]]%, over the 1% aim."}]
+
+    set channel [open $path w]
+    puts $channel "# Temperature retune
+
+The radio sends medro_trim a temperature code (code n stands for -40 + 11 n C), and the
+trim register adds a signed correction from a 16-entry table to the factory code. The table
+is generated by `scripts/retune_table.tcl` (run `make retune`) from the real-number model.
+For each bin it picks the one correction that minimises the worst error from 1.00 MHz over
+the tt, ss and ff corners, each at its own factory code (the code nearest 1.00 MHz at 27 C and
+1.8 V), at the bin's temperature, at the corner's own supply and at 1.8 V. The generator also
+writes `model/retune.txt`, which lists the same table for the transistor check.
+
+$verdict The figures below come from the model, run by `make retune` on $date, in 5 C steps from
+-40 to 125 C with the code that the radio sends at each temperature (the nearest bin), so
+they include the temperatures between the bins. The records for plotting are in
+`doc/records/retune_CORNER.csv`.
+
+| Corner | Factory code | Supply (V) | Worst error without retune (%) | Worst error with retune (%) |
+|---|---|---|---|---|
+[join $rows \n]
+
+## Table
+
+| Temperature code | Temperature (C) | Correction |
+|---|---|---|
+$entries
+
+This page and its records are generated; edit the generator, not the page."
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::medro::retune::main} message]} {
+        puts stderr "retune: $message"
+        exit 1
+    }
+}

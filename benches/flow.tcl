@@ -4,6 +4,11 @@ namespace eval ::medro::flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+# True for a plain finite number, which Tcl's own test takes nan and inf to be
+proc ::medro::flow::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 proc ::medro::flow::read_text {path} {
     if {![file readable $path]} {
         error "missing report: $path"
@@ -19,7 +24,7 @@ proc ::medro::flow::slacks {text} {
     set found [dict create]
     foreach check {setup hold} key {max min} {
         set pattern "(?n)^$check\\n\\s*worst slack $key (\\S+)\$"
-        if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
+        if {![regexp $pattern $text -> value] || ![finite $value]} {
             error "no $check slack in the timing log"
         }
         dict set found $check $value

@@ -5,6 +5,11 @@ namespace eval ::medro::retune {
     variable target 1.0e6
 }
 
+# True for a plain finite number, which Tcl's own test takes nan and inf to be
+proc ::medro::retune::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 # Temperature that a code of the radio stands for
 proc ::medro::retune::bin_temp {code} {
     expr {-40.0 + 11.0 * $code}
@@ -23,7 +28,7 @@ proc ::medro::retune::clamp {code} {
 # Error from 1.00 MHz, percent
 proc ::medro::retune::error_pct {freq} {
     variable target
-    if {![string is double -strict $freq] || $freq <= 0} {
+    if {![finite $freq] || $freq <= 0} {
         error "not a frequency: $freq"
     }
     expr {100.0 * ($freq / $target - 1.0)}
@@ -36,7 +41,7 @@ proc ::medro::retune::worst {errors} {
     }
     set worst [lindex $errors 0]
     foreach value $errors {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "not a number: $value"
         }
         if {abs($value) > abs($worst)} {
@@ -61,7 +66,7 @@ proc ::medro::retune::corners {path} {
         } elseif {[info exists inside] && $inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
             dict set corners $name {}
         } elseif {$name ne {} && [regexp {^vdd\s*=\s*(\S+)} $line -> vdd]} {
-            if {![string is double -strict $vdd]} {
+            if {![finite $vdd]} {
                 error "$path: corner $name has a supply that is not a number: $vdd"
             }
             dict set corners $name $vdd
@@ -85,8 +90,7 @@ proc ::medro::retune::parse_points {text count} {
     foreach line [split $text \n] {
         if {[string match "point *" $line]} {
             if {![regexp {^point (\d+) (\S+) (\S+) (\S+)$} $line -> code temp vdd freq]
-                    || ![string is double -strict $temp] || ![string is double -strict $vdd]
-                    || ![string is double -strict $freq] || $freq <= 0} {
+                    || ![finite $temp] || ![finite $vdd] || ![finite $freq] || $freq <= 0} {
                 error "unreadable point: $line"
             }
             dict set points [list $code [format %.2f $temp] [format %.4f $vdd]] $freq

@@ -13,7 +13,6 @@ module medro_trim_reset_tb;
     int unknown_outputs = 0;
     int failures = 0;
     int samples = 0;
-    logic [5:0] codes [3] = '{6'd0, 6'd63, 6'd21};
 
     medro_trim dut (.*);
 
@@ -55,7 +54,7 @@ module medro_trim_reset_tb;
 
         // Reset in the middle of a run, away from any edge, for the lowest and highest codes
         for (int index = 0; index < 3; index++) begin
-            factory_code = codes[index];
+            factory_code = index == 0 ? 6'd0 : index == 1 ? 6'd63 : 6'd21;
             cycles(4, factory_code, "new factory code");
             #(137) rst_n = 1'b0;
             #1 sample(factory_code, "asynchronous reset");

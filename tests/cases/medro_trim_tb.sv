@@ -223,8 +223,8 @@ module medro_trim_tb;
         retune.cycles(8);
         retune.check(factory, "retune off again");
 
-        // Clamps and signs on the second pair, whose factory code is changed under reset, so the
-        // first pair's asynchronous reset is no longer watched
+        // Check the clamps and signs on the second pair. Its factory code is changed under
+        // reset, which also resets the first pair, so that pair is no longer watched.
         retune.watching = 1'b0;
         for (int index = 0; index < 4; index++) begin
             rst_n = 1'b0;

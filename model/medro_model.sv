@@ -16,7 +16,7 @@ module medro_model (
     // Longest step of the loop's integration, s
     localparam real time_step = 50.0e-9;
 
-    localparam int count = 14;
+    localparam int count = 18;
     string names[count];
     real values[count];
 
@@ -26,11 +26,16 @@ module medro_model (
     real rg_r0, rg_tc1, rg_tc2, rg_head;
     real vos;
     real cint;
+    real kick_gain, kick_tau, tail_gain, tail_tau;
     real core_gain, core_zero, core_delay;
     real c_s[64];
 
     real vctrl;
     real vx;
+    real vref;
+    real kick;
+    real tail;
+    real charge;
     real i_h;
     real i_g;
     real last_rise;
@@ -92,7 +97,8 @@ module medro_model (
         bit found[count];
 
         names = '{"tnom", "rh_r0", "rh_tc1", "rh_tc2", "rh_head", "rg_r0", "rg_tc1", "rg_tc2",
-                  "rg_head", "vos", "cint", "core_gain", "core_zero", "core_delay"};
+                  "rg_head", "vos", "cint", "kick_gain", "kick_tau", "tail_gain", "tail_tau",
+                  "core_gain", "core_zero", "core_delay"};
         for (code = 0; code < 64; code++) seen[code] = 0;
         for (slot = 0; slot < count; slot++) found[slot] = 0;
 
@@ -144,23 +150,45 @@ module medro_model (
         rg_head = values[8];
         vos = values[9];
         cint = values[10];
-        core_gain = values[11];
-        core_zero = values[12];
-        core_delay = values[13];
+        kick_gain = values[11];
+        kick_tau = values[12];
+        tail_gain = values[13];
+        tail_tau = values[14];
+        core_gain = values[15];
+        core_zero = values[16];
+        core_delay = values[17];
     endtask
 
-    // Lock equation terms at the present supply and temperature
+    // Lock equation terms: the resistor currents with vx at a vdd + V_os
     task automatic balance();
-        vx = a * vdd + vos;
-        i_h = vx / resistance(rh_r0, rh_tc1, rh_tc2, rh_head, temp_c);
-        i_g = (vdd - vx) / resistance(rg_r0, rg_tc1, rg_tc2, rg_head, temp_c);
+        vref = a * vdd + vos;
+        i_h = vref / resistance(rh_r0, rh_tc1, rh_tc2, rh_head, temp_c);
+        i_g = (vdd - vref) / resistance(rg_r0, rg_tc1, rg_tc2, rg_head, temp_c);
     endtask
 
-    // Integrate a charge into C_int, the OTA's output held between the rails
-    task automatic integrate(input real charge);
-        vctrl = vctrl + charge / cint;
+    // Advance the loop over a step. The resistors' net current charges C_int, and vx
+    // sits below vref by the lag that lets the OTA ramp vctrl, plus what is left of the
+    // recent dumps' kicks. The lag is the kicks' mean, so vx averages vref.
+    task automatic advance(input real seconds);
+        balance();
+        kick = kick * $exp(-seconds / kick_tau);
+        tail = tail * $exp(-seconds / tail_tau);
+        vx = vref - (i_h - i_g) * (kick_gain * kick_tau - tail_gain * tail_tau) + kick - tail;
+        vctrl = vctrl + (i_h - i_g) * seconds / cint;
+
+        // The OTA's output stays between the rails
         if (vctrl < 0.0) vctrl = 0.0;
         if (vctrl > vdd) vctrl = vdd;
+    endtask
+
+    // One half ends its dump at vx and the other joins vx from vdd
+    task automatic dump();
+        charge = 0.5 * c_s[trim] * (vdd - vx);
+        vctrl = vctrl - charge / cint;
+        if (vctrl < 0.0) vctrl = 0.0;
+        kick = kick + kick_gain * charge;
+        tail = tail + tail_gain * charge;
+        advance(0.0);
     endtask
 
     // Wait a time in seconds, and keep the time that really passed after rounding
@@ -183,31 +211,33 @@ module medro_model (
         load(path);
         void'($value$plusargs("medro_vctrl=%g", vctrl));
 
+        kick = 0.0;
+        tail = 0.0;
+        advance(0.0);
+
         // One half period a pass: the ramp runs from vctrl, the comparator answers late,
-        // then one SC half dumps
+        // then the halves change over
         forever begin
             phase = 0.0;
             while (phase < 0.5 - 1.0e-9) begin
-                balance();
                 f_ramp = core_gain * (vctrl - core_zero);
                 step = time_step;
                 if (f_ramp > 0.0 && (0.5 - phase) / f_ramp < step) step = (0.5 - phase) / f_ramp;
                 wait_for(step);
                 if (f_ramp > 0.0) phase = phase + f_ramp * elapsed;
-                integrate((i_h - i_g) * elapsed);
+                advance(elapsed);
             end
 
             // The ramp overshoots its threshold for t_d and takes as long to come back
             wait_for(2.0 * core_delay);
-            integrate((i_h - i_g) * elapsed);
+            advance(elapsed);
 
             clk_out = ~clk_out;
             if (clk_out) begin
                 if (last_rise >= 0.0) freq_hz = 1.0e9 / ($realtime - last_rise);
                 last_rise = $realtime;
             end
-            balance();
-            integrate(-0.5 * c_s[trim] * (vdd - vx));
+            dump();
         end
     end
 

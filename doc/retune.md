@@ -10,25 +10,25 @@ also writes `model/retune.txt`, which lists the same table for the transistor ch
 
 ## Results
 
-With the retune, the worst error is +1.84%, over the 1% aim. The figures below come from the
-model, run by `make retune` on 2026-12-25, in 5 C steps from -40 to 125 C at 1.4, 1.8 and
-1.98 V, with the code that the radio sends at each temperature taken as the nearest bin, so
-they include the temperatures between the bins. The parameter files are those of commit
-301ca40. The files of tt, ss, ff say that they are provisional estimates, so these figures
-will move when measured parameters replace them. The records for plotting are in
+With the retune, every corner holds within 1% at all three supplies. The figures below come
+from the model, run by `make retune` on 2026-12-25, in 5 C steps from -40 to 125 C at 1.4,
+1.8 and 1.98 V, with the code that the radio sends at each temperature taken as the nearest
+bin, so they include the temperatures between the bins. The parameter files are those of
+commit 9ce7952. The files of tt, ss, ff say that they are provisional estimates, so these
+figures will move when measured parameters replace them. The records for plotting are in
 `doc/records/retune_CORNER.csv`.
 
 | Corner | Factory code | Supply (V) | Worst error without retune (%) | Worst error with retune (%) |
 |---|---|---|---|---|
-| tt | 28 | 1.40 | -1.18 | -1.07 |
-| tt | 28 | 1.80 | -1.18 | -1.07 |
-| tt | 28 | 1.98 | -1.18 | -1.07 |
-| ss | 3 | 1.40 | -1.43 | -1.09 |
-| ss | 3 | 1.80 | -1.43 | -1.09 |
-| ss | 3 | 1.98 | -1.43 | -1.09 |
-| ff | 63 | 1.40 | +1.84 | +1.84 |
-| ff | 63 | 1.80 | +1.84 | +1.84 |
-| ff | 63 | 1.98 | +1.84 | +1.84 |
+| tt | 27 | 1.40 | -1.70 | -0.69 |
+| tt | 27 | 1.80 | -1.70 | -0.69 |
+| tt | 27 | 1.98 | -1.70 | -0.69 |
+| ss | 2 | 1.40 | -1.80 | -0.57 |
+| ss | 2 | 1.80 | -1.80 | -0.57 |
+| ss | 2 | 1.98 | -1.80 | -0.57 |
+| ff | 63 | 1.40 | -1.67 | +0.83 |
+| ff | 63 | 1.80 | -1.67 | +0.83 |
+| ff | 63 | 1.98 | -1.67 | +0.83 |
 
 The factory code of ff lies at the end of the trim range, so that corner cannot reach 1.00
 MHz at 27 C, and the retune cannot move it further that way. The generator then breaks ties
@@ -39,9 +39,9 @@ corrections that leave it alone.
 
 | Temperature code | Temperature (C) | Correction |
 |---|---|---|
-| 0 | -40 | +0 |
-| 1 | -29 | +0 |
-| 2 | -18 | +0 |
+| 0 | -40 | -2 |
+| 1 | -29 | -1 |
+| 2 | -18 | -1 |
 | 3 | -7 | +0 |
 | 4 | 4 | +0 |
 | 5 | 15 | +0 |
@@ -50,10 +50,10 @@ corrections that leave it alone.
 | 8 | 48 | +0 |
 | 9 | 59 | +0 |
 | 10 | 70 | +0 |
-| 11 | 81 | +0 |
-| 12 | 92 | +0 |
-| 13 | 103 | +0 |
-| 14 | 114 | +0 |
-| 15 | 125 | -1 |
+| 11 | 81 | -1 |
+| 12 | 92 | -1 |
+| 13 | 103 | -1 |
+| 14 | 114 | -2 |
+| 15 | 125 | -2 |
 
 This page and its records are generated. Edit the generator, not the page.

@@ -263,9 +263,11 @@ proc ::medro::retune::main {} {
 
     # Pick each bin's correction over every corner at its own supply and at 1.8 V
     set factories {}
+    set trimmed {}
     dict for {corner vdd} $corners {
         set factory [factory_code [dict get $sweeps $corner]]
         dict set factories $corner $factory
+        dict set trimmed $corner [error_pct [lookup [dict get $sweeps $corner] $factory 27 1.8]]
         puts "retune: factory code $factory at $corner"
     }
     set table {}
@@ -314,7 +316,7 @@ proc ::medro::retune::main {} {
         }
         close $channel
     }
-    write_report [file join $root doc retune.md] $summary $factories $table $date
+    write_report [file join $root doc retune.md] $summary $factories $trimmed $table $date
 }
 
 # Fill a paragraph to lines of at most 92 characters
@@ -356,7 +358,7 @@ proc ::medro::retune::provenance {corners} {
     return $text
 }
 
-proc ::medro::retune::write_report {path summary factories table date} {
+proc ::medro::retune::write_report {path summary factories trimmed table date} {
     set rows {}
     set worstWith {}
     dict for {corner supplies} $summary {
@@ -372,14 +374,17 @@ proc ::medro::retune::write_report {path summary factories table date} {
     set verdict [expr {abs([worst $worstWith]) <= 1.0
         ? "With the retune, every corner holds within 1% at all three supplies."
         : "With the retune, the worst error is [format %+.2f [worst $worstWith]]%, over the 1% aim."}]
-    set pinned [dict keys [dict filter $factories script {corner code} {expr {$code == 0 || $code == 63}}]]
-    set limits ""
-    if {[llength $pinned] > 0} {
-        set limits "The factory code of [join $pinned {, }] lies at the end of the trim range, so\
-            that corner cannot reach 1.00 MHz at 27 C, and the retune cannot move it further that\
-            way. The generator then breaks ties on the worst error with the next worst error,\
-            so the other corners still choose among the corrections that leave it alone."
+    set limits {}
+    dict for {corner code} $factories {
+        if {$code == 0 || $code == 63} {
+            lappend limits [format "The factory code of %s is %d, at the end of the trim range,\
+                where it runs %+.2f%% from 1.00 MHz at 27 C and 1.8 V. No correction moves it\
+                further that way, so it can set the worst error of many corrections at once.\
+                The generator then breaks the tie with the next worst error, so the other\
+                corners still choose among those corrections." $corner $code [dict get $trimmed $corner]]
+        }
     }
+    set limits [join $limits " "]
 
     set channel [open $path w]
     puts $channel "# Temperature retune

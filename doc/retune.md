@@ -30,10 +30,10 @@ figures will move when measured parameters replace them. The records for plottin
 | ff | 63 | 1.80 | -1.67 | +0.83 |
 | ff | 63 | 1.98 | -1.67 | +0.83 |
 
-The factory code of ff lies at the end of the trim range, so that corner cannot reach 1.00
-MHz at 27 C, and the retune cannot move it further that way. The generator then breaks ties
-on the worst error with the next worst error, so the other corners still choose among the
-corrections that leave it alone.
+The factory code of ff is 63, at the end of the trim range, where it runs +0.10% from 1.00
+MHz at 27 C and 1.8 V. No correction moves it further that way, so it can set the worst
+error of many corrections at once. The generator then breaks the tie with the next worst
+error, so the other corners still choose among those corrections.
 
 ## Table
 

@@ -17,3 +17,9 @@ provisional parameters the table is still zero in every bin but 125 C, because w
 correction would help tt and ss, it pushes ff's error above theirs. The table can only
 improve once the model's ff corner trims inside the range, as the transistor-level trim
 search of the first cut did (ff at code 59).
+
+## Later
+With the model's next parameters (commit 9ce7952, still provisional) ff still trims to code
+63 but runs only +0.10% fast at 27 C. The table then takes -1 or -2 at both ends of the
+range, and every corner holds within 1% (make retune, 2026-12-25: worst -0.69% at tt,
+-0.57% at ss and +0.83% at ff, model).

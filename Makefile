@@ -6,7 +6,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated layout layout-png test run crossings clean
+.PHONY: all setup netlist generated layout layout-png test run crossings model records clean
 all: netlist generated layout
 
 setup:
@@ -50,6 +50,15 @@ run: setup netlist
 # Run each block's shortest bench at the crossings, outside CI
 crossings: setup netlist
 	tclsh scripts/crossings.tcl
+
+# Build the real-number model in Icarus and Verilator and compare them on each corner's parameters
+model:
+	tclsh model/check.tcl
+
+# Run the model bench at each corner, rewrite model/params, and record the model's long runs
+# in doc/records.md and doc/records/, outside CI
+records: setup all
+	tclsh model/records.tcl
 
 clean:
 	rm -rf build

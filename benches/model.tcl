@@ -113,7 +113,8 @@ set target [expr {0.5 * ($low + $high)}]
 set lines [list "vsupply supply_source 0 $vdd" "rsupply supply_source vdd 10" "vvx vx 0 dc $vx ac 1" \
     "xcore vdd 0 vx vctrl vbn vbp medro_core" "xrelax vdd 0 vctrl vbn vbp osc medro_relax" \
     "cwire vctrl 0 30f" .control "set num_threads=1" \
-    "dc vvx [expr {$vx - 0.01}] [expr {$vx + 0.01}] 10u" \
+    op "let start = v(xcore.vref) - 0.01" "let stop = v(xcore.vref) + 0.01" \
+    "dc vvx \$&start \$&stop 10u" \
     "let vx_at = -1" "let vref_at = -1" \
     "meas dc vx_at find v(vx) when v(vctrl)=$target" \
     "meas dc vref_at find v(xcore.vref) when v(vctrl)=$target" \
@@ -188,7 +189,7 @@ set lines [list "vsupply supply_source 0 $vdd" "rsupply supply_source vdd 10" "r
 foreach bit {5 4 3 2 1 0} {
     lappend lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]"
 }
-lappend lines ".ic v(vctrl)=0.55 v(xrelax.vgate)=0.55 v(vx)=$vx" .control "set num_threads=1" \
+lappend lines ".ic v(vctrl)=0.55 v(xrelax.vgate)=0.55 v(vx)=$vxAt" .control "set num_threads=1" \
     "save v(vx) v(vctrl)" "tran 1n 5u 0 2n" \
     "meas tran before avg v(vx) from=2.5u to=2.998u" \
     "meas tran low min v(vctrl) from=2.5u to=5u" "meas tran high max v(vctrl) from=2.5u to=5u" \
@@ -221,7 +222,7 @@ foreach name {kick_gain kick_tau tail_gain tail_tau} {
 }
 puts "  kick of [format %.3f [expr {1e12 * $charge}]] pC: [format %.1f [expr {1e3 * [tcl::mathfunc::max {*}$deviations]}]] mV peak,\
     fast [format %.1f [expr {1e9 * [dict get $kick kick_tau]}]] ns, tail [format %.1f [expr {1e3 * $charge * [dict get $kick tail_gain]}]] mV\
-    over [format %.1f [expr {1e9 * [dict get $kick tail_tau]}]] ns, lag [format %.2f [expr {1e3 * ($before - $vx - [dict get $parameters vos])}]] mV"
+    over [format %.1f [expr {1e9 * [dict get $kick tail_tau]}]] ns, lag [format %.2f [expr {1e3 * ($before - $vxAt)}]] mV"
 
 # Write the parameters
 set params [file join $folder medro_params.txt]

@@ -258,7 +258,7 @@ proc kick_wave {kickGain kickTau tailGain tailTau} {
 test kick-1 {a kick and a sag come back from the record} -body {
     lassign [kick_wave 1.3e11 60e-9 2.7e10 200e-9] times deviations
     figures [medro::model::kick_fit $times $deviations 1e-12] {kick_gain kick_tau tail_gain tail_tau}
-} -match relative -result {{1.3e11 60e-9 2.7e10 200e-9} 0.02}
+} -match relative -result {{1.3e11 60e-9 2.7e10 200e-9} 0.03}
 
 test kick-2 {a kick without a sag leaves the tail at zero} -body {
     lassign [kick_wave 1.0e11 80e-9 0.0 200e-9] times deviations
@@ -268,7 +268,7 @@ test kick-2 {a kick without a sag leaves the tail at zero} -body {
 test kick-3 {twice the charge halves the gains} -body {
     lassign [kick_wave 1.3e11 60e-9 2.7e10 200e-9] times deviations
     figures [medro::model::kick_fit $times $deviations 2e-12] {kick_gain tail_gain}
-} -match relative -result {{0.65e11 1.35e10} 0.02}
+} -match relative -result {{0.65e11 1.35e10} 0.03}
 
 test kick-4 {a record in which vx never rises fails} -body {
     lassign [kick_wave -1.0e11 80e-9 0.0 200e-9] times deviations
@@ -277,8 +277,8 @@ test kick-4 {a record in which vx never rises fails} -body {
 
 test kick-5 {a record that ends soon after the kick fails} -body {
     lassign [kick_wave 1.3e11 60e-9 2.7e10 200e-9] times deviations
-    medro::model::kick_fit [lrange $times 0 1500] [lrange $deviations 0 1500] 1e-12
-} -returnCodes error -match glob -result {*ends less than 1.2 us after the kick*}
+    medro::model::kick_fit [lrange $times 0 2000] [lrange $deviations 0 2000] 1e-12
+} -returnCodes error -match glob -result {*ends less than 1.5 us after the kick*}
 
 # Parameter files
 

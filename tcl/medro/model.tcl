@@ -260,8 +260,8 @@ proc ::medro::model::core_fit {levels ramps} {
 # Response of vx to one dump of a charge, as a fast kick and a slow tail of opposite sign,
 # each decaying exponentially: e(t) = charge (kick_gain exp(-t/kick_tau) - tail_gain
 # exp(-t/tail_tau)) after the kick's start. The samples are vx less its level before the
-# kick. The tail comes from the deviation at 400 and 800 ns, and the kick from the peak and
-# the whole area, which the two parts must share.
+# kick. The tail comes from the deviation at 500 and 1000 ns, and the kick from the peak
+# and the whole area, which the two parts must share.
 proc ::medro::model::kick_fit {times deviations charge} {
     if {[llength $times] != [llength $deviations] || [llength $times] < 10} {
         error "kick_fit: need matching times and deviations, got [llength $times] and [llength $deviations]"
@@ -301,35 +301,30 @@ proc ::medro::model::kick_fit {times deviations charge} {
         }
         set previous [list $time $deviation]
     }
-    if {[lindex $times end] < $start + 1.2e-6} {
-        error "kick_fit: the record ends less than 1.2 us after the kick"
+    if {[lindex $times end] < $start + 1.5e-6} {
+        error "kick_fit: the record ends less than 1.5 us after the kick"
     }
 
-    # Tail from two points less what is left of the kick there, and the kick from its area
-    # and its peak. Each depends on the other, so both are refined a few times. A sag under
-    # a hundredth of the peak is left out.
-    set early [value_at $times $deviations [expr {$start + 400e-9}]]
-    set late [value_at $times $deviations [expr {$start + 800e-9}]]
+    # Tail from two points late enough that the kick has died away. A sag under a hundredth
+    # of the peak is left out.
+    set early [value_at $times $deviations [expr {$start + 500e-9}]]
+    set late [value_at $times $deviations [expr {$start + 1000e-9}]]
+    if {$early < -0.01 * $peak && $late < 0.0 && $late > $early} {
+        set tailTau [expr {500e-9 / log($early / $late)}]
+        set tailGain [expr {-$early * exp(500e-9 / $tailTau) / $charge}]
+    } else {
+        set tailTau 100e-9
+        set tailGain 0.0
+    }
+
+    # Kick from its area and its peak, refined a few times since each depends on the other
+    set kickArea [expr {$area / $charge + $tailGain * $tailTau}]
+    if {$kickArea <= 0.0} {
+        error "kick_fit: the kick's area is not positive"
+    }
     set delay [expr {$peakTime - $start}]
-    set kickGain 0.0
-    set kickTau 1e-9
-    for {set pass 0} {$pass < 30} {incr pass} {
-        set earlyTail [expr {$early - $charge * $kickGain * exp(-400e-9 / $kickTau)}]
-        set lateTail [expr {$late - $charge * $kickGain * exp(-800e-9 / $kickTau)}]
-        if {$earlyTail < -0.01 * $peak && $lateTail < 0.0 && $lateTail > $earlyTail} {
-            set tailTau [expr {400e-9 / log($earlyTail / $lateTail)}]
-            set tailGain [expr {-$earlyTail * exp(400e-9 / $tailTau) / $charge}]
-        } else {
-            set tailTau 100e-9
-            set tailGain 0.0
-        }
-        set kickArea [expr {$area / $charge + $tailGain * $tailTau}]
-        if {$kickArea <= 0.0} {
-            error "kick_fit: the kick's area is not positive"
-        }
-        if {$kickGain == 0.0} {
-            set kickGain [expr {$peak / $charge + $tailGain * exp(-$delay / $tailTau)}]
-        }
+    set kickGain [expr {$peak / $charge + $tailGain * exp(-$delay / $tailTau)}]
+    for {set pass 0} {$pass < 20} {incr pass} {
         set kickTau [expr {$kickArea / $kickGain}]
         set kickGain [expr {($peak / $charge + $tailGain * exp(-$delay / $tailTau)) * exp($delay / $kickTau)}]
     }

@@ -156,6 +156,10 @@ set lines [list "# Model records" "" \
     the model, except agree_pct, which compares the model with the transistors (schematic leaf\
     cells and the extracted core, as the model bench simulates them). The factory code is the\
     code whose settled frequency lies nearest 1.00 MHz at 27 C and 1.8 V in the model." "" \
+    "Only the resistors are measured over temperature (at -40, 27 and 125 C). C_S, the OTA's\
+    offset and kick and the core are measured at the corner's own supply and temperature and\
+    held there, so the records leave out how those blocks drift with temperature and supply.\
+    The supply enters the model through vref and the dumped charge alone." "" \
     "## Model bench" "" \
     "| Corner | Run time (s) | agree_pct | Result |" "|---|---|---|---|"]
 foreach corner $corners {

@@ -219,10 +219,13 @@ module medro_model (
         // then the halves change over
         forever begin
             phase = 0.0;
-            while (phase < 0.5 - 1.0e-9) begin
+            while (phase < 0.5) begin
                 f_ramp = core_gain * (vctrl - core_zero);
                 step = time_step;
                 if (f_ramp > 0.0 && (0.5 - phase) / f_ramp < step) step = (0.5 - phase) / f_ramp;
+
+                // A remainder under the time precision would round to no delay at all
+                if (step < 1.0e-14) break;
                 wait_for(step);
                 if (f_ramp > 0.0) phase = phase + f_ramp * elapsed;
                 advance(elapsed);

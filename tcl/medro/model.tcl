@@ -503,7 +503,8 @@ proc ::medro::model::run {command params arguments} {
     dict for {name value} $arguments {
         lappend plusargs +$name=$value
     }
-    if {[catch {exec {*}$command {*}$plusargs 2>@1} output]} {
+    # Stop a run that hangs, since a model run takes well under a minute
+    if {[catch {exec timeout 300 {*}$command {*}$plusargs 2>@1} output]} {
         error "run: the model failed: [string trim $output]"
     }
     if {[regexp -nocase {fatal|error} $output]} {

@@ -44,8 +44,10 @@ foreach point $temperatures {
     dict lappend resistances rh [expr {$vx / $ih}]
     dict lappend resistances rg [expr {($vdd - $vx) / $ig}]
 }
-if {[llength [regexp -all -inline {Doing analysis at TEMP} $output]] < 6} {
-    error "model: the pair run did not report its temperatures"
+foreach point $temperatures {
+    if {[llength [regexp -all -inline "Doing analysis at TEMP = [format %.6f $point]" $output]] != 2} {
+        error "model: the pair run did not run twice at $point C"
+    }
 }
 
 # Fold the contact heads into the fit, so the head terms stay zero

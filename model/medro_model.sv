@@ -38,6 +38,7 @@ module medro_model (
     real charge;
     real i_h;
     real i_g;
+    real rise;
     real last_rise;
     real f_ramp;
     real phase;
@@ -193,10 +194,15 @@ module medro_model (
 
     // Wait a time in seconds, and keep the time that really passed after rounding
     task automatic wait_for(input real seconds);
-        realtime start;
+        real start;
+        real now;
+
+        // Take $realtime into a variable first, because Verilator truncates it to the
+        // time unit when it is scaled inside an expression
         start = $realtime;
         #(seconds * 1.0e9);
-        elapsed = ($realtime - start) * 1.0e-9;
+        now = $realtime;
+        elapsed = (now - start) * 1.0e-9;
     endtask
 
     initial begin
@@ -237,8 +243,9 @@ module medro_model (
 
             clk_out = ~clk_out;
             if (clk_out) begin
-                if (last_rise >= 0.0) freq_hz = 1.0e9 / ($realtime - last_rise);
-                last_rise = $realtime;
+                rise = $realtime;
+                if (last_rise >= 0.0) freq_hz = 1.0e9 / (rise - last_rise);
+                last_rise = rise;
             end
             dump();
         end

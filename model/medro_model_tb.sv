@@ -24,16 +24,17 @@ module medro_model_tb;
     real first_temp = -40.0;
     real last_temp = 125.0;
     real temp_step = 5.0;
-    real sum;
-    real start;
+    real now;
 
     // Mean frequency of the next count whole periods
     task automatic average(output real mean);
         real first;
+        real last;
         @(posedge clk_out);
         first = $realtime;
         repeat (count) @(posedge clk_out);
-        mean = 1.0e9 * count / ($realtime - first);
+        last = $realtime;
+        mean = 1.0e9 * count / (last - first);
     endtask
 
     initial begin
@@ -79,9 +80,10 @@ module medro_model_tb;
                 end
                 forever begin
                     @(posedge clk_out);
+                    now = $realtime;
                     if (freq_hz > 0.0)
                         $display("edge time_us %.6f code %0d freq_hz %.9e vctrl %.6f",
-                            $realtime * 1.0e-3, trim, freq_hz, model.vctrl);
+                            now * 1.0e-3, trim, freq_hz, model.vctrl);
                 end
             join_none
             #(stop_us * 1.0e3);

@@ -20,8 +20,8 @@ millivolt there is worth 0.18% of frequency.
 The model keeps vx as vref less that lag plus what is left of the recent kicks, each a
 fast kick and a slow sag of opposite sign. Their sizes and time constants come from one
 dump into the held loop (the kick run of the model bench), and the lag is set so that vx
-averages vref, as the integrating OTA forces. The model then agreed within 0.35% at tt, 0.54% at ss and 0.39% at ff (model bench,
-2026-12-25). The model still reads high at every corner and code, and the cause of that
-remainder is not found. An attempt to find it with a half clocked into an ideal vx source
+averages vref, as the integrating OTA forces. The model then agreed within 0.35% at tt,
+0.54% at ss and 0.39% at ff (model bench, 2026-12-25). The model still reads high at every
+corner and code, and the cause of that remainder is not found. An attempt to find it with a half clocked into an ideal vx source
 that follows the loop's ripple gave no answer, because the source's own steps charge C_VX
 and C_int faster than the averaged current can resolve.

@@ -6,7 +6,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated layout layout-png plots test run crossings logic lint flow retune clean
+.PHONY: all setup netlist generated layout layout-png plots test run crossings logic lint flow retune model records clean
 all: netlist generated layout
 
 setup:
@@ -72,6 +72,15 @@ flow:
 # Regenerate the retune table from the model and record the frequency with and without it
 retune:
 	tclsh scripts/retune_table.tcl
+
+# Build the real-number model in Icarus and Verilator and compare them on each corner's parameters
+model:
+	tclsh model/check.tcl
+
+# Run the model bench at each corner, rewrite model/params, and record the model's long runs
+# in doc/records.md and doc/records/, outside CI
+records: setup all
+	tclsh model/records.tcl
 
 clean:
 	rm -rf build

@@ -14,26 +14,19 @@ With the retune, every corner holds within 1% at all three supplies. The figures
 from the model, run by `make retune` on 2026-12-25, in 5 C steps from -40 to 125 C at 1.4,
 1.8 and 1.98 V, with the code that the radio sends at each temperature taken as the nearest
 bin, so they include the temperatures between the bins. The parameter files are those of
-commit 9ce7952. The files of tt, ss, ff say that they are provisional estimates, so these
-figures will move when measured parameters replace them. The records for plotting are in
-`doc/records/retune_CORNER.csv`.
+commit d26d088. The records for plotting are in `doc/records/retune_CORNER.csv`.
 
 | Corner | Factory code | Supply (V) | Worst error without retune (%) | Worst error with retune (%) |
 |---|---|---|---|---|
-| tt | 27 | 1.40 | -1.70 | -0.69 |
-| tt | 27 | 1.80 | -1.70 | -0.69 |
-| tt | 27 | 1.98 | -1.70 | -0.69 |
-| ss | 2 | 1.40 | -1.80 | -0.57 |
-| ss | 2 | 1.80 | -1.80 | -0.57 |
-| ss | 2 | 1.98 | -1.80 | -0.57 |
-| ff | 63 | 1.40 | -1.67 | +0.83 |
-| ff | 63 | 1.80 | -1.67 | +0.83 |
-| ff | 63 | 1.98 | -1.67 | +0.83 |
-
-The factory code of ff is 63, at the end of the trim range, where it runs +0.10% from 1.00
-MHz at 27 C and 1.8 V. No correction moves it further that way, so it can set the worst
-error of many corrections at once. The generator then breaks the tie with the next worst
-error, so the other corners still choose among those corrections.
+| tt | 27 | 1.40 | -1.57 | +0.66 |
+| tt | 27 | 1.80 | -1.59 | +0.64 |
+| tt | 27 | 1.98 | -1.59 | +0.63 |
+| ss | 7 | 1.40 | -2.08 | -0.84 |
+| ss | 7 | 1.80 | -2.08 | -0.84 |
+| ss | 7 | 1.98 | -2.08 | -0.84 |
+| ff | 61 | 1.40 | -1.53 | +0.77 |
+| ff | 61 | 1.80 | -1.59 | +0.71 |
+| ff | 61 | 1.98 | -1.61 | +0.70 |
 
 ## Table
 
@@ -42,7 +35,7 @@ error, so the other corners still choose among those corrections.
 | 0 | -40 | -2 |
 | 1 | -29 | -1 |
 | 2 | -18 | -1 |
-| 3 | -7 | +0 |
+| 3 | -7 | -1 |
 | 4 | 4 | +0 |
 | 5 | 15 | +0 |
 | 6 | 26 | +0 |
@@ -53,7 +46,7 @@ error, so the other corners still choose among those corrections.
 | 11 | 81 | -1 |
 | 12 | 92 | -1 |
 | 13 | 103 | -1 |
-| 14 | 114 | -2 |
+| 14 | 114 | -1 |
 | 15 | 125 | -2 |
 
 This page and its records are generated. Edit the generator, not the page.

@@ -67,6 +67,8 @@ one.
 | Output buffer | xschem/medro_buf.sch | vdd vss osc clk_out |
 | Core (bias, OTA, array) | spice/medro_core.spice | vdd vss vx vctrl vbn vbp |
 | Oscillator | spice/medro_osc.spice | vdd vss trim5 trim4 trim3 trim2 trim1 trim0 clk_out |
+| Trim register | rtl/medro_trim.sv | clk_out rst_n factory_code[5:0] temp_code[3:0] retune_en trim[5:0] |
+| Real-number model | model/medro_model.sv | vdd temp_c trim[5:0] clk_out freq_hz |
 
 The resistor array is written as the unit strips that the layout draws, because every strip
 keeps its own two contact heads, which have no temperature coefficient. Every res_high_po
@@ -125,6 +127,33 @@ the generator. The kit's cap corners move the small units by about 18% and the o
 fixed part by 12%, so the span falls to 1.67 at ff and the largest step grows to 0.98% at
 ss, which leaves two of the C_S rows unmet (see `signoff/pending`).
 
+### Trim register and temperature retune
+
+The trim register medro_trim in `rtl/` is synthesisable SystemVerilog clocked by clk_out.
+It drives the trim pins with the factory code, and with the retune enabled it adds a signed
+correction from a 16-entry table indexed by a temperature code from the radio (code n
+stands for -40 + 11 n C), clamped to 0 to 63. The correction is always added to the stored
+factory code, never to the last output, and the pins change only on a clock edge. The table
+is generated from the real-number model by `scripts/retune_table.tcl` (`make retune`), which
+picks for each bin the correction that minimises the worst error over tt, ss and ff at 1.4,
+1.8 and 1.98 V. With the retune the model holds every corner within 1% from -40 to 125 C
+(`doc/retune.md`), and the trim bench checks the retuned codes on transistors at -40 and
+125 C (row retune). The register goes through the stock OpenROAD flow on sky130hd
+(`flow/run.sh`) and has a self-checking testbench around the model and a reset test in
+Icarus (`tests/cases/`).
+
+### Model
+
+`model/medro_model.sv` is a real-number model that runs in Icarus and Verilator with the
+same results. It follows the lock equation with the resistor pair's TC1, TC2 and head
+resistance, the OTA's offset and its response to one dump, C_S at every code, and the loop
+as an integrator into the core's gain K with the comparator delay in the period. The model
+bench measures those parameters from block runs at the corner, runs the model, and compares
+its settled frequency with the transistors' at codes 24 and 40 (row model_agree). `make
+records` writes each corner's parameters to `model/params/` and records frequency against
+temperature in 5 C steps and the lock transients in `doc/records.md`. `model/README.md`
+describes the model.
+
 ## Drawn core
 
 The core (medro_bias, medro_ota and medro_rarray) is drawn by one Magic Tcl script,
@@ -155,74 +184,16 @@ each). The picture below is `doc/medro_core.png`, made by `make layout-png`.
 
 ## Results
 
-Two runs of 2026-12-25 stand behind the table. The extracted column is `.ci/run` from a clean
-clone (signoff 1.6c, 8 cores), with medro_bias, medro_ota and medro_rarray extracted
-(capacitance only) and the other cells as schematics. The schematic column is one
-`signoff sim --schematic` run of the short benches (ota_pm, bias, restart, cs and jitter)
-on the same design. The osc, lock and long benches (trim, range, supply, startup) were not
-run on schematics with the committed benches in this revision, and their cells say so. freq takes the worst of -40, 27 and 125 C at 1.4 and 1.98 V, each corner trimmed
-once at 27 C and 1.8 V. trim_range and the C_S span and steps are the mean less 3 sigma, or
-the worst, of 12 fixed-seed mismatch samples.
-
-After that CI run the osc and lock benches went back from a 10 ns to a 2 ns time step (see
-the design failure note on sign-off time). Their rows below come from single `signoff sim`
-runs of the committed benches on the extracted core, osc and lock at every corner.
-
-| Row | Limit | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
-|---|---|---|---|---|---|---|---|
-| osc_typ, code 100000 | 0.95 to 1.05 MHz | not run | 0.955 | | | | |
-| osc_lock, spread of 20 periods | at most 0.2 % | not run | 0.009 | not run | 0.014 | not run | 0.007 |
-| osc_drift | at most 0.005 % | not run | 0.0002 | not run | 0.0002 | not run | 0.0002 |
-| idd, supply current | at most 30 uA at tt | not run | 21.4 | | (13.9) | | (40.4) |
-| freq, error after trim | within 3 % | not run | -1.99 | not run | -2.10 | not run | -1.87 |
-| freq_tight (stretch) | within 1 % | not run | -1.99 | not run | -2.10 | not run | -1.87 |
-| trim_residual | at most 0.5 % | not run | 0.43 (code 27) | not run | 0.46 (code 6) | not run | 0.41 (code 61) |
-| trim_range, headroom | at least 0 % | not run | 23.35 | not run | 3.65 | not run | 0.04 |
-| supply_sens | at most 1 %/V | not run | 0.28 | not run | 0.16 | not run | 0.71 |
-| startup, 10 us ramp | at most 50 us | not run | 20.0 | not run | 26.8 | not run | 17.0 |
-| bias_start | at most 20 us | 6.35 | 8.82 | 9.27 | 15.15 | 7.22 | 7.42 |
-| bias_restart | at most 20 us | 2.56 | 2.67 | 3.63 | 3.72 | 0.92 | 1.07 |
-| startup_current | at most 100 nA | 28.8 | 28.8 | 0.44 | 0.44 | 67.2 | 67.2 |
-| fll_tau | at most 10 us | not run | 1.76 | not run | 3.79 | not run | 1.05 |
-| ota_pm at 1.4 / 1.98 V | at least 55 deg | 75.5 / 73.4 | 75.3 / 73.3 | 80.0 / 78.8 | 79.9 / 78.6 | 71.0 / 68.9 | 71.1 / 69.1 |
-| cs_span, C(63)/C(0), worst sample | at least 1.70 | 1.724 | (schematic cell) | 1.785 | | 1.667 | |
-| cs_step_max, worst sample | at most 0.9 % | 0.895 | | 0.979 | | 0.858 | |
-| cs_step_min, worst sample | at least 0.1 % | 0.838 | | 0.875 | | 0.764 | |
-| cs_leak | at most 4 nA | 0.034 | | 0.026 | | 0.79 | |
-| jitter estimate (stretch) | at most 0.1 % | 0.060 | 0.060 | 0.053 | 0.053 | 0.073 | 0.073 |
-| model_agree, logic and flow rows | | not built | | | | | |
-
-The switched-capacitor network is a schematic in both columns, so its C_S rows have one
-value a corner (12 samples at each corner, from a `signoff sim` run of the cs bench after
-the rows were extended to ss and ff). cs_span at ff and cs_step_max at ss are unmet and
-stand in `signoff/pending`. The supply current at ss and ff is in parentheses because its
-row is defined at typical only.
-
-Other figures of the CI run (extracted):
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Untrimmed frequency at code 100000, corner's own supply and temperature (MHz) | 0.955 | 0.778 | 1.251 |
-| Frequency at codes 0 and 63, 27 C and 1.8 V, mean of 12 samples (MHz) | 1.254, 0.732 | 1.055, 0.597 | 1.630, 0.982 |
-| vctrl at lock (V) | 0.810 | 0.870 | 0.777 |
-| vctrl ripple (mV peak to peak) | 96 | 63 | 104 |
-| OTA open-loop gain at 1.4 / 1.98 V (dB) | 77.3 / 78.8 | 78.1 / 78.4 | 68.0 / 73.3 |
-| OTA unity-gain frequency at 1.4 V (MHz) | 2.24 | 1.71 | 2.91 |
-| Input pair V_DS margin at 1.4 V (V) | 0.35 | 0.27 (-40 C) | 0.42 (125 C) |
-| k'-generator current I_B (uA) | 0.442 | 0.274 | 0.729 |
-
-The fast corner's range headroom at 3 sigma is only 0.04%. The trim DAC is pinned there
-between code 100000 at or above 0.95 MHz, code 0 at or above 1.25 MHz and every step under
-0.9% at tt, which leave 0.2 to 0.5% each. The OTA's gain falls short of the plan's 80 dB at
-ff and at 1.4 V. The supply row holds all the same, because the V-to-I keeps vctrl away from
-the supply. Extraction slows the bias's start-up on a supply ramp at ss from 9.3 to 15.1 us,
-and at the crossing of slow transistors with low passives it reads 20.3 us, just over the
-row's limit (see `doc/crossings.md` and `signoff/pending`).
+`doc/datasheet.md` is the user's guide. It lists every row at every corner, each figure
+marked model, schematic or extracted and naming its run, with the error budget and the
+plots in `doc/plots/`. `doc/records.md` holds the model's long records and `doc/retune.md`
+the temperature retune, and `doc/crossings.md` the crossings runs.
 
 ## Getting started
 
 You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45, xschem, Magic, netgen,
-KLayout, tclsh 8.6 with tcllib, and `signoff`, the sign-off command installed on this
+KLayout, Icarus Verilog 13, Verilator 5, OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6
+with tcllib, and `signoff`, the sign-off command installed on this
 machine. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off,
 and SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`. The
 Debian packages are installed by `scripts/setup.sh`, which both commands below call.
@@ -239,7 +210,11 @@ Run the tests of the measurement code:
 `make run CORNER=ss` runs another corner of `signoff/medro.limits.toml`. `make layout`
 draws the core into `build/layout/`, `make layout-png` redraws `doc/medro_core.png`, and
 `make crossings` runs each block's shortest bench at the crossings and writes
-`doc/crossings.md`. CI (`.ci/run`) builds every netlist and layout from source, runs
+`doc/crossings.md`. `make model` checks the model in Icarus against Verilator, `make records`
+rewrites the model's parameters and long records, `make retune` regenerates the retune
+table, `make logic` and `make flow` run the trim register's testbenches and its flow, and
+`make plots` redraws `doc/plots/` from recorded runs (it needs rsvg-convert from the
+librsvg2-bin package). CI (`.ci/run`) builds every netlist and layout from source, runs
 `make test`, runs `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own elapsed time.
 
@@ -248,7 +223,7 @@ draws the core into `build/layout/`, `make layout-png` redraws `doc/medro_core.p
 | Bench | Kind | Prints |
 |---|---|---|
 | osc | deck, code 100000, warm start | f_mhz, spread_pct, duty_pct, idd_ua, vctrl_v, ripple_mv, drift_pct |
-| trim | command: trim search at 27 C and 1.8 V, then the corner's point | err_pct, residual_pct, code |
+| trim | command: trim search at 27 C and 1.8 V, then the corner's point with the factory code and with the retuned code | err_pct, residual_pct, code, retune_err_pct, retune_code |
 | range | command: codes 0 and 63 at 27 C and 1.8 V | headroom_pct, f_code0_mhz, f_code63_mhz |
 | supply | command: trim, then 1.4, 1.8 and 1.98 V | sens_pct_per_v |
 | startup | command: trim, then a 10 us supply ramp from zero | t_settle_us |
@@ -258,17 +233,21 @@ draws the core into `build/layout/`, `make layout-png` redraws `doc/medro_core.p
 | restart | deck: ten copies of the bias released from stalled states with the supply up | t_restart_us, i_startup_na |
 | ota_pm | deck: unity-gain buffer with the switched-capacitor network and the core as load | pm_deg, ugf_mhz, gain_db, vds_margin_v |
 | rpair | deck: I_H - I_G of the array with vx held at vref, at -40, 27 and 125 C (no row) | vref_ratio, isc_ua, drift_cold_pct, drift_hot_pct |
-| jitter | deck: .noise estimate of the core's charging current and the OTA | jit_pct |
+| jitter | deck: .noise estimate of the core's charging current, the OTA and the Schmitt trigger at both thresholds | jit_pct |
+| model | command: block runs for the model's parameters, the model in Icarus and Verilator, and two lock runs | agree_pct and the parameters |
+| logic | command: medro_trim's testbench around the model and its reset test in Icarus | failures, unknown_outputs |
+| flow | command: the stock OpenROAD flow on sky130hd, slack at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 | relax | deck: the core alone at several vctrl levels (no row) | f_mhz, k_mhz_per_v, dead_ns |
 | ota_buffer, bias_cell, rarray_ratio | decks of the drawn cells' own configurations | pm_deg, t_start_us, vref_ratio |
 
-The trim search runs code 32, predicts the code from the segment table, and refits 1/f
-against the capacitance on every measured code before it confirms the code, in at most five
-lock runs. residual_pct is the larger of the error at the chosen code and half the larger
-step to its neighbours, so it bounds every die that lands on that code. The lock runs cap
-their time step at 10 ns and use the KLU solver. The jitter figure is an estimate from
-.noise, because ngspice has no periodic noise analysis, and it leaves out the Schmitt
-trigger's own input noise.
+The trim search runs code 32 from a warm start, predicts the code from the segment table
+and the corner's own code-0 capacitance, and confirms it, usually in two lock runs.
+residual_pct is the larger of the error at the chosen code and half the larger step to its
+neighbours, so it bounds every die that lands on that code. The lock runs use the KLU solver
+and start the relaxation core halfway up its ramp (see the design failure note on sign-off
+time). The jitter figure is an estimate from .noise, because ngspice has no periodic noise
+analysis. The Schmitt trigger's noise is taken with its feedback held at each threshold and
+referred to its input by its gain there.
 
 ## Open items
 

@@ -14,8 +14,9 @@ rsupply supply_source vdd 10
 .ic v(xosc.vctrl)={vdd < 1.5 ? 0.87 : 0.81} v(xosc.xrelax.vgate)={vdd < 1.5 ? 0.87 : 0.81} v(xosc.vx)={0.7*vdd}
 
 * Record long enough that the two drift windows of 20 periods start ten loop time constants
-* after the warm start: 3.5 us at ss (1.4 V), 1.6 us at tt, 1.3 us at ff
-.param stop={vdd < 1.5 ? 90u : (vdd < 1.9 ? 62u : 50u)}
+* after the warm start: 3.5 us at ss (1.4 V), 1.6 us at tt, 1.3 us at ff. At 1.98 V the record
+* must also hold them at 0.72 MHz, where fast transistors meet high passives.
+.param stop={vdd < 1.5 ? 90u : (vdd < 1.9 ? 62u : 76u)}
 .option klu
 
 * Keep the 2 ns step that the lock runs give up. At 10 ns the drift figure read 0.004% of

@@ -11,10 +11,12 @@ set vdd [medro::bench::setting VDD]
 # Step toward the middle of the code range. A segment boundary adds one unit like any other
 # code, so the step may cross it.
 set next [medro::bench::partner $code 4]
+set from [list [dict get $trim vctrl_v] [dict get $trim f_mhz] $medro::bench::trimTemp $medro::bench::trimVdd]
+set vctrl [medro::bench::warm_vctrl [dict get $trim f_mhz] $temp $from $vdd]
 set lines [medro::bench::conditions $code $temp $vdd next_code $next step_time 15u]
-lappend lines ".ic v(xosc.vctrl)=[dict get $trim vctrl_v] v(xosc.xrelax.vgate)=[dict get $trim vctrl_v] v(xosc.vx)=[expr {0.7 * $vdd}]" \
-    .control "set num_threads=1" "tran 0.5n 60u 0 2n" "set wr_singlescale" "set wr_vecnames" \
-    "wrdata lock.dat v(clk_out)" .endc
+lappend lines [medro::bench::warm_start $vctrl $vdd] \
+    .control "set num_threads=1" "save v(clk_out)" "tran 0.5n 60u 0 2n" "set wr_singlescale" \
+    "set wr_vecnames" "wrdata lock.dat v(clk_out)" .endc
 medro::bench::simulate lock $lines
 
 # Take periods at both edges, since the loop settles within a few periods

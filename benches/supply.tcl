@@ -7,10 +7,17 @@ set trim [medro::bench::trim_search]
 set code [dict get $trim code]
 set temp [medro::bench::setting TEMP]
 
-# Measure the trimmed part at the ends and middle of the supply range
+# Measure the trimmed part at the middle and ends of the supply range, each run warm-started
+# from the one before. The slope takes the difference of two runs, so each settles 6 us longer
+# than a trim run.
+set from [list [dict get $trim vctrl_v] [dict get $trim f_mhz] $medro::bench::trimTemp $medro::bench::trimVdd]
+set stop [medro::bench::record [dict get $trim f_mhz] [expr {$medro::bench::settleTime + 6}]]
 set frequencies {}
-foreach vdd {1.4 1.8 1.98} {
-    lappend frequencies $vdd [dict get [medro::bench::lock_run supply$vdd $code $temp $vdd [dict get $trim vctrl_v]] f_mhz]
+foreach vdd {1.8 1.4 1.98} {
+    set run [medro::bench::lock_run supply$vdd $code $temp $vdd \
+        [medro::bench::warm_vctrl [lindex $from 1] $temp $from $vdd] $stop]
+    dict set frequencies $vdd [dict get $run f_mhz]
+    set from [list [dict get $run vctrl_v] [dict get $run f_mhz] $temp $vdd]
 }
 
 # Take the steeper of the two segments, relative to 1.8 V

@@ -83,9 +83,11 @@ proc die {f32 zero {design {}}} {
     set ::die [list $gain $zero]
     set ::runs {}
     set ::savedZero $::medro::bench::zeroCapacitance
+    set ::savedPoints $::medro::bench::lockPoints
     set ::medro::bench::zeroCapacitance [expr {$design eq "" ? $zero : $design}]
+    dict set ::medro::bench::lockPoints tt zero $::medro::bench::zeroCapacitance
     rename ::medro::bench::lock_run ::savedLockRun
-    proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40}} {
+    proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40} {count 12}} {
         lassign $::die gain zero
         lappend ::runs [list $code $temp $vdd $vctrl]
         dict create f_mhz [expr {$gain / ($zero + [medro::bench::position $code])}] \
@@ -96,6 +98,7 @@ proc die {f32 zero {design {}}} {
 proc restore {} {
     lassign $::savedUnits ::medro::bench::lsbUnits ::medro::bench::extensionUnits
     set ::medro::bench::zeroCapacitance $::savedZero
+    set ::medro::bench::lockPoints $::savedPoints
     rename ::medro::bench::lock_run {}
     rename ::savedLockRun ::medro::bench::lock_run
 }
@@ -323,13 +326,16 @@ test trim-3c {a die with less fixed capacitance overshoots the other way and ref
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
 } -cleanup restore -result {37 {32 38 37} {0.0089 0.4800 0.4800 1.0001}}
 
-test trim-4 {every run is at 27 C and 1.8 V, later runs start from the first vctrl} -setup {
+# The second run starts 0.632 + ln(1.00132 / 0.95) / 4.8 V, from the mid-code run toward the
+# 1.00132 MHz that the design's map expects at code 26, and the third from code 26's run
+# (0.626 V, 0.99425 MHz) toward the 1.00197 MHz that the refit expects at code 25
+test trim-4 {every run is at 27 C and 1.8 V, later runs start from the last one moved by the core's gain} -setup {
     die 0.95 1500 1250
 } -body {
     set trim [medro::bench::trim_search]
     list [lmap run $::runs {lrange $run 0 2}] [lmap run $::runs {format %.3f [lindex $run 3]}] \
         [format %.3f [dict get $trim vctrl_v]]
-} -cleanup restore -result {{{32 27 1.8} {26 27 1.8} {25 27 1.8}} {0.800 0.632 0.632} 0.632}
+} -cleanup restore -result {{{32 27 1.8} {26 27 1.8} {25 27 1.8}} {0.800 0.643 0.628} 0.625}
 
 test trim-5 {a die far too fast ends on code 63 with a large error} -setup {
     die 2.0 1250
@@ -349,11 +355,122 @@ test trim-6 {a die far too slow ends on code 0 with a large error} -setup {
 
 test trim-7 {the real lock run is back in place} -body {
     info args ::medro::bench::lock_run
-} -result {name code temp vdd vctrl stop}
+} -result {name code temp vdd vctrl stop count}
 
 test partner-1 {the partner code lies toward the middle of the code range} -body {
     lmap code {0 31 32 63} {medro::bench::partner $code 4}
 } -result {4 35 28 59}
+
+# Warm starts from the corner's lock point
+
+test warm-1 {the map expects the mid-code frequency at code 32 and more at code 0, per corner} -setup {
+    set ::env(SIGNOFF_PROCESS) ff
+} -body {
+    set point [medro::bench::lock_point]
+    set zero [dict get $point zero]
+    set ratio [expr {($zero + [medro::bench::position 32]) / $zero}]
+    list [medro::bench::expected 32] [expr {[medro::bench::expected 0] / $ratio}]
+} -cleanup {
+    unset ::env(SIGNOFF_PROCESS)
+} -match near -result {{1.267 1.267} 1e-9}
+
+test warm-2 {a corner not in the table, or none, takes the typical lock point} -setup {
+    set ::env(SIGNOFF_PROCESS) sf
+} -body {
+    set other [medro::bench::lock_point]
+    unset ::env(SIGNOFF_PROCESS)
+    expr {$other eq [medro::bench::lock_point] && $other eq [dict get $::medro::bench::lockPoints tt]}
+} -result 1
+
+# At ss, 0.897 V at 1 MHz, 27 C and 1.8 V: 0.9 MHz adds ln(0.9) / 4.1 = -25.7 mV, -40 C adds
+# 67 K * 0.6 mV/K = +40.2 mV, and 1.4 V adds -0.4 V * 15 mV/V = -6 mV
+test warm-3 {control voltage for a frequency, temperature and supply from the corner's lock point} -setup {
+    set ::env(SIGNOFF_PROCESS) ss
+} -body {
+    list [medro::bench::warm_vctrl 1.0 27] [medro::bench::warm_vctrl 0.9 27] \
+        [medro::bench::warm_vctrl 1.0 -40] [medro::bench::warm_vctrl 1.0 27 {} 1.4]
+} -cleanup {
+    unset ::env(SIGNOFF_PROCESS)
+} -result {0.8970 0.8713 0.9372 0.8910}
+
+test warm-4 {control voltage moved from a measured lock, up for a higher frequency, down when hot} -body {
+    list [medro::bench::warm_vctrl 1.1 27 {0.8 1.0 27}] [medro::bench::warm_vctrl 1.0 125 {0.8 1.0 27}] \
+        [medro::bench::warm_vctrl 1.0 27 {0.8 1.0 27 1.8} 1.98] [medro::bench::warm_vctrl 1.0 27 {0.8 1.0 27} 1.98]
+} -result {0.8199 0.7559 0.8027 0.8000}
+
+test warm-5 {the core starts charging from halfway up its ramp, the loop at its lock} -body {
+    medro::bench::warm_start 0.85 1.4
+} -result {.ic v(xosc.vctrl)=0.85 v(xosc.xrelax.vgate)=0.85 v(xosc.vx)=0.9800 v(xosc.xrelax.ramp)=0.7350 v(xosc.xrelax.swb)=0 v(xosc.xrelax.sch)=1.4 v(xosc.osc)=1.4}
+
+test record-1 {a lock run holds 10 us to settle and 12 periods with a fifth to spare, rounded up} -body {
+    list [medro::bench::record 1.0] [medro::bench::record 0.6] [medro::bench::record 1.25 16] \
+        [medro::bench::record 1.0 10 20]
+} -result {25 34 28 34}
+
+test window-1 {the window of the last 10 periods of the locked case starts 12.5 us before its end, at 24.25 us} -body {
+    medro::bench::window_start $locked 1.8 10
+} -match near -result {24.25e-6 1e-9}
+
+test window-2 {a record shorter than the window fails} -body {
+    medro::bench::window_start $locked 1.8 31
+} -returnCodes error -match glob -result {bench: *locked.txt holds 30 periods, fewer than 31}
+
+# Temperature retune table
+
+set retune [file join $cases retune.txt]
+
+test retune-1 {the table's corrections by temperature code} -body {
+    set table [medro::bench::retune_table $retune]
+    list [dict keys $table] [dict values $table]
+} -result {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {-3 -3 -2 -2 -1 0 0 0 1 1 2 2 3 3 4 4}}
+
+test retune-2 {the nearest temperature code, each code standing for -40 + 11 n C} -body {
+    lmap temp {-40 -34.6 -34.4 26 27 31.4 31.6 114 125} {medro::bench::temperature_code $temp}
+} -result {0 0 1 6 6 6 7 14 15}
+
+test retune-3 {temperatures beyond the table take its end codes} -body {
+    lmap temp {-55 -46 136 150} {medro::bench::temperature_code $temp}
+} -result {0 0 15 15}
+
+test retune-4 {factory code plus the correction, down when cold and up when hot} -body {
+    set table [medro::bench::retune_table $retune]
+    lmap temp {-40 27 59 125} {medro::bench::retune_code $table 27 $temp}
+} -result {24 27 28 31}
+
+test retune-5 {the retuned code is clamped to 0 and 63} -body {
+    set table [medro::bench::retune_table $retune]
+    list [medro::bench::retune_code $table 1 -40] [medro::bench::retune_code $table 2 -40] \
+        [medro::bench::retune_code $table 61 125] [medro::bench::retune_code $table 59 125]
+} -result {0 0 63 63}
+
+test retune-6 {a missing table fails} -body {
+    medro::bench::retune_table [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {bench: retune table *absent.txt: no such file}
+
+test retune-7 {a garbled line fails with its number} -body {
+    medro::bench::retune_table [file join $cases retune_garbled.txt]
+} -returnCodes error -match glob -result {bench: retune table *retune_garbled.txt line 12: "9 59 +1 x" is not "temp_code temp_c correction"}
+
+test retune-8 {a fractional correction fails} -body {
+    set path [write_file [file join $scratch fraction.txt] \
+        [string map {"\n8 48 1\n" "\n8 48 0.5\n"} [read_file $retune]]]
+    medro::bench::retune_table $path
+} -returnCodes error -result "bench: retune table [file join $scratch fraction.txt] line 11: \"8 48 0.5\" is not \"temp_code temp_c correction\""
+
+test retune-9 {a table short of a code fails} -body {
+    medro::bench::retune_table [file join $cases retune_short.txt]
+} -returnCodes error -match glob -result {bench: retune table *retune_short.txt: 15 temperature codes, not 16}
+
+test retune-10 {a repeated code fails} -body {
+    set path [write_file [file join $scratch repeated.txt] "[read_file $retune]15 125 4\n"]
+    medro::bench::retune_table $path
+} -returnCodes error -match glob -result {*line 19: temperature code 15 is out of 0 to 15 or repeated}
+
+test retune-11 {a temperature that its code does not stand for fails} -body {
+    set path [write_file [file join $scratch shifted.txt] \
+        [string map {"\n3 -7 -2\n" "\n3 -8 -2\n"} [read_file $retune]]]
+    medro::bench::retune_table $path
+} -returnCodes error -match glob -result {*line 6: code 3 stands for -7 C, not -8 C}
 
 # Run conditions
 

@@ -22,8 +22,23 @@ namespace eval ::medro::bench {
     variable periodCount 20
     variable trimRuns 5
 
-    # Spread below which a record counts as locked
-    variable settledSpread 0.05
+    # Lock runs: periods averaged, and time left for the loop to settle before them (us)
+    variable runCount 12
+    variable settleTime 10
+
+    # Drift between the halves of a lock run's window above which it is run again (%)
+    variable settledDrift 0.05
+
+    # Lock points of the extracted core at 27 C and 1.8 V by process corner, for warm starts
+    # and the first code guess: frequency at the mid code (MHz), vctrl at 1.00 MHz (V), the
+    # core's gain d(ln f)/d(vctrl) (1/V), vctrl's change with temperature (V/K) and with the
+    # supply (V/V) at a fixed frequency, and the code 0 capacitance that fits the corner on
+    # the design's map (fF)
+    variable lockPoints {
+        tt {f_mid 0.955 vctrl 0.819 gain 4.8 tempco -0.00045 supply 0.015 zero 1278}
+        ss {f_mid 0.787 vctrl 0.897 gain 4.1 tempco -0.00060 supply 0.015 zero 1176}
+        ff {f_mid 1.267 vctrl 0.753 gain 5.5 tempco -0.00020 supply 0.015 zero 1372}
+    }
 }
 
 # Effective unit capacitances (fF) from the segment table at the head of the generator. The
@@ -218,30 +233,120 @@ proc ::medro::bench::drift_figures {path vdd earliest {count {}}} {
         drift_start_us [expr {1e6 * $start}]
 }
 
-# Run the oscillator from a warm start and measure it once locked. A record whose
-# last periods still drift is run once more from the control voltage it reached.
-proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.83} {stop 40}} {
-    variable settledSpread
+# Lock point of the process corner being run, typical for a corner not in the table
+proc ::medro::bench::lock_point {} {
+    variable lockPoints
+    set process tt
+    if {[info exists ::env(SIGNOFF_PROCESS)] && [dict exists $lockPoints $::env(SIGNOFF_PROCESS)]} {
+        set process $::env(SIGNOFF_PROCESS)
+    }
+    dict get $lockPoints $process
+}
+
+# Frequency that the corner's map expects at a code, 27 C and 1.8 V (MHz)
+proc ::medro::bench::expected {code} {
+    variable midCode
+    set point [lock_point]
+    set zero [dict get $point zero]
+    expr {[dict get $point f_mid] * ($zero + [position $midCode]) / ($zero + [position $code])}
+}
+
+# Control voltage at which the core runs at a frequency (MHz), temperature and supply, moved
+# from a measured lock (vctrl, frequency, temperature and supply) or else from the corner's
+# lock point
+proc ::medro::bench::warm_vctrl {frequency temp {from {}} {vdd {}}} {
+    variable trimTemp
+    variable trimVdd
+    set point [lock_point]
+    if {$from eq ""} {
+        set from [list [dict get $point vctrl] 1.0 $trimTemp $trimVdd]
+    }
+    lassign $from vctrl reference referenceTemp referenceVdd
+    if {$vdd eq "" || $referenceVdd eq ""} {
+        set vdd 0.0
+        set referenceVdd 0.0
+    }
+    format %.4f [expr {$vctrl + log($frequency / $reference) / [dict get $point gain] \
+        + [dict get $point tempco] * ($temp - $referenceTemp) \
+        + [dict get $point supply] * ($vdd - $referenceVdd)}]
+}
+
+# Initial conditions near lock. The relaxation core starts charging with its ramp halfway
+# between the trip points, because from its operating point it stalls for about a microsecond
+# while the integrator runs away by 0.1 V, which then takes 10 us to settle.
+proc ::medro::bench::warm_start {vctrl vdd} {
+    format ".ic v(xosc.vctrl)=%s v(xosc.xrelax.vgate)=%s v(xosc.vx)=%.4f v(xosc.xrelax.ramp)=%.4f\
+        v(xosc.xrelax.swb)=0 v(xosc.xrelax.sch)=%s v(xosc.osc)=%s" \
+        $vctrl $vctrl [expr {0.7 * $vdd}] [expr {0.525 * $vdd}] $vdd $vdd
+}
+
+# Run the oscillator from a warm start and measure it once locked. Without a vctrl, the warm
+# start comes from the corner's lock point, and without a stop time (us), the record holds the
+# settling time and the averaged periods at the expected frequency with a fifth to spare. A
+# record whose window halves still differ is run once more from the control voltage it reached.
+proc ::medro::bench::lock_run {name code temp vdd {vctrl {}} {stop {}} {count {}}} {
+    variable runCount
+    variable settleTime
+    variable settledDrift
+    if {$count eq ""} {
+        set count $runCount
+    }
+    set frequency [expected $code]
+    if {$vctrl eq ""} {
+        set vctrl [warm_vctrl $frequency $temp {} $vdd]
+    }
+    if {$stop eq ""} {
+        set stop [record $frequency $settleTime $count]
+    }
     foreach attempt {1 2} {
         set lines [conditions $code $temp $vdd]
 
-        # Cap the step at 10 ns, which cuts the run time by a quarter. At some codes the
-        # larger step adds a spurious period pattern of up to 1%, but against 2 ns the mean
-        # frequency moved by only 0.005% at code 32 and 0.05% at code 31 (tt).
-        lappend lines ".ic v(xosc.vctrl)=$vctrl v(xosc.xrelax.vgate)=$vctrl v(xosc.vx)=[expr {0.7 * $vdd}]" \
-            .control "set num_threads=1" "tran 0.5n ${stop}u 0 10n" \
+        # Cap the step at 5 ns. A 10 ns cap was no faster and left a spurious period pattern
+        # of up to 1% at some codes, while 5 ns matched 2 ns to 0.002% (ff, code 61).
+        lappend lines [warm_start $vctrl $vdd] .control "set num_threads=1" \
+            "save v(clk_out) v(xosc.vctrl) i(vsupply)" "tran 0.5n ${stop}u 0 5n" \
             "set wr_singlescale" "set wr_vecnames" \
             "wrdata $name.dat v(clk_out) v(xosc.vctrl) i(vsupply)" .endc
         simulate $name $lines
-        set figures [lock_figures [file join [setting DIR] $name.dat] $vdd]
+        set path [file join [setting DIR] $name.dat]
+        set figures [lock_figures $path $vdd $count]
+        set drift [dict get [drift_figures $path $vdd 0 [expr {$count / 2}]] drift_pct]
+        set start [window_start $path $vdd $count]
         puts "  code $code, $temp C, $vdd V: [format %.5f [dict get $figures f_mhz]] MHz,\
-            spread [format %.3f [dict get $figures spread_pct]] %"
-        if {[dict get $figures spread_pct] <= $settledSpread} {
+            spread [format %.3f [dict get $figures spread_pct]] %, drift [format %.3f $drift] %,\
+            vctrl [format %.4f [dict get $figures vctrl_v]] V from $vctrl V"
+        if {$drift <= $settledDrift && $start >= 1e-6 * $settleTime} {
             break
         }
+
+        # Go on from the lock reached, with the window at the measured frequency
         set vctrl [format %.4f [dict get $figures vctrl_v]]
+        set stop [record [dict get $figures f_mhz] $settleTime $count]
     }
     return $figures
+}
+
+# Length of a lock run (us): the settling time, then the periods at a frequency (MHz) with a
+# fifth to spare
+proc ::medro::bench::record {frequency {settle {}} {count {}}} {
+    if {$settle eq ""} {
+        set settle $::medro::bench::settleTime
+    }
+    if {$count eq ""} {
+        set count $::medro::bench::runCount
+    }
+    expr {int(ceil($settle + 1.2 * $count / $frequency))}
+}
+
+# Start of the window of the last count periods (s)
+proc ::medro::bench::window_start {path vdd count} {
+    set wave [medro::measure::read_waveform $path {time v(clk_out)}]
+    set rises [medro::measure::crossings [dict get $wave time] [dict get $wave v(clk_out)] \
+        [expr {0.5 * $vdd}] rise [expr {0.1 * $vdd}]]
+    if {[llength $rises] <= $count} {
+        error "bench: $path holds [expr {[llength $rises] - 1}] periods, fewer than $count"
+    }
+    lindex $rises end-$count
 }
 
 # Capacitance that a code adds above code 0 (fF): whole segments below its own, each seven
@@ -271,26 +376,34 @@ proc ::medro::bench::trim_search {} {
     variable trimTemp
     variable trimVdd
     variable midCode
-    variable zeroCapacitance
     variable trimRuns
 
     set measured [dict create]
+    set controls [dict create]
     set run [lock_run trim$midCode $midCode $trimTemp $trimVdd]
-    set middle [dict get $run f_mhz]
-    set vctrl [dict get $run vctrl_v]
-    dict set measured $midCode $middle
+    dict set measured $midCode [dict get $run f_mhz]
+    dict set controls $midCode [dict get $run vctrl_v]
 
-    # Predict from the design's map, 1/f being linear in the capacitance
-    set slope [expr {1.0 / ($middle * ($zeroCapacitance + [position $midCode]))}]
-    set guess [best [expr {$slope * $zeroCapacitance}] $slope]
+    # Predict from the corner's map, 1/f being linear in the capacitance
+    set zero [dict get [lock_point] zero]
+    set slope [expr {1.0 / ([dict get $run f_mhz] * ($zero + [position $midCode]))}]
+    set offset [expr {$slope * $zero}]
+    set guess [best $offset $slope]
     if {$guess == $midCode} {
         set guess [partner $midCode 1]
     }
 
-    # Refit on every measured code, since the map holds across segments
+    # Refit on every measured code, since the map holds across segments, and warm-start each
+    # run from the last one at the frequency that the fit expects
+    set last $midCode
     while {[dict size $measured] < $trimRuns} {
         if {![dict exists $measured $guess]} {
-            dict set measured $guess [dict get [lock_run trim$guess $guess $trimTemp $trimVdd $vctrl] f_mhz]
+            set from [list [dict get $controls $last] [dict get $measured $last] $trimTemp $trimVdd]
+            set vctrl [warm_vctrl [predict $offset $slope $guess] $trimTemp $from $trimVdd]
+            set run [lock_run trim$guess $guess $trimTemp $trimVdd $vctrl]
+            dict set measured $guess [dict get $run f_mhz]
+            dict set controls $guess [dict get $run vctrl_v]
+            set last $guess
         }
         lassign [fit $measured] offset slope
         set next [best $offset $slope]
@@ -316,10 +429,11 @@ proc ::medro::bench::trim_search {} {
         dict set errors $code [expr {100.0 * ($frequency / $targetMhz - 1.0)}]
     }
     lassign [medro::measure::trim_residual $errors $chosen] error halfStep
-    puts "  trim code $chosen: error [format %.3f $error] %, half step [format %.3f $halfStep] %"
+    puts "  trim code $chosen: error [format %.3f $error] %, half step [format %.3f $halfStep] %,\
+        [dict size $measured] lock runs"
     dict create code $chosen error_pct $error half_step_pct $halfStep \
         residual_pct [expr {max(abs($error), $halfStep)}] f_mhz [dict get $measured $chosen] \
-        vctrl_v $vctrl
+        vctrl_v [dict get $controls $chosen]
 }
 
 # Another code a distance away, toward the middle of the code range
@@ -383,6 +497,55 @@ proc ::medro::bench::fit {measured} {
         error "bench: the period does not grow with the trim code"
     }
     list [expr {$meanPeriod - $slope * $meanPosition}] $slope
+}
+
+# Read the retune table: one line "temp_code temp_c correction" for each of the 16
+# temperature codes, where code n stands for -40 + 11 n C. Returns the corrections by code.
+proc ::medro::bench::retune_table {path} {
+    if {![file isfile $path]} {
+        error "bench: retune table $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set table [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields code temp correction
+        if {[llength $fields] != 3 || ![string is integer -strict $code] \
+            || ![string is double -strict $temp] || ![string is integer -strict $correction]} {
+            error "bench: retune table $path line $number: \"$line\" is not \"temp_code temp_c correction\""
+        }
+        if {$code < 0 || $code > 15 || [dict exists $table $code]} {
+            error "bench: retune table $path line $number: temperature code $code is out of 0 to 15 or repeated"
+        }
+        if {abs($temp - (-40 + 11 * $code)) > 1e-6} {
+            error "bench: retune table $path line $number: code $code stands for [expr {-40 + 11 * $code}] C, not $temp C"
+        }
+        dict set table [expr {$code}] [expr {$correction}]
+    }
+    if {[dict size $table] != 16} {
+        error "bench: retune table $path: [dict size $table] temperature codes, not 16"
+    }
+    return $table
+}
+
+# Temperature code nearest a temperature, within 0 to 15
+proc ::medro::bench::temperature_code {temp} {
+    set code [expr {int(round(($temp + 40.0) / 11.0))}]
+    expr {min(max($code, 0), 15)}
+}
+
+# Factory code plus the table's correction at a temperature, within 0 to 63
+proc ::medro::bench::retune_code {table code temp} {
+    set retuned [expr {$code + [dict get $table [temperature_code $temp]]}]
+    expr {min(max($retuned, 0), 63)}
 }
 
 # Read the C_S bench's log: a leakage line and three capacitance lines for each code, each

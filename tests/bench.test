@@ -326,10 +326,10 @@ test trim-3c {a die with less fixed capacitance overshoots the other way and ref
         [rounded $trim {error_pct half_step_pct residual_pct f_mhz}]
 } -cleanup restore -result {37 {32 38 37} {0.0089 0.4800 0.4800 1.0001}}
 
-# The second run starts 0.632 + ln(1.00132 / 0.95) / 4.8 V, from the mid-code run toward the
+# The second run starts 0.632 + 0.213 * (1.00132 - 0.95) V, from the mid-code run toward the
 # 1.00132 MHz that the design's map expects at code 26, and the third from code 26's run
 # (0.626 V, 0.99425 MHz) toward the 1.00197 MHz that the refit expects at code 25
-test trim-4 {every run is at 27 C and 1.8 V, later runs start from the last one moved by the core's gain} -setup {
+test trim-4 {every run is at 27 C and 1.8 V, later runs start from the last one moved by the core's slope} -setup {
     die 0.95 1500 1250
 } -body {
     set trim [medro::bench::trim_search]
@@ -382,8 +382,8 @@ test warm-2 {a corner not in the table, or none, takes the typical lock point} -
     expr {$other eq [medro::bench::lock_point] && $other eq [dict get $::medro::bench::lockPoints tt]}
 } -result 1
 
-# At ss, 0.897 V at 1 MHz, 27 C and 1.8 V: 0.9 MHz adds ln(0.9) / 4.1 = -25.7 mV, -40 C adds
-# 67 K * 0.6 mV/K = +40.2 mV, and 1.4 V adds -0.4 V * 15 mV/V = -6 mV
+# At ss, 0.897 V at 1 MHz, 27 C and 1.8 V: 0.9 MHz adds -0.1 MHz * 0.272 V/MHz = -27.2 mV,
+# -40 C adds 67 K * 0.6 mV/K = +40.2 mV, and 1.4 V adds -0.4 V * 25 mV/V = -10 mV
 test warm-3 {control voltage for a frequency, temperature and supply from the corner's lock point} -setup {
     set ::env(SIGNOFF_PROCESS) ss
 } -body {
@@ -391,12 +391,12 @@ test warm-3 {control voltage for a frequency, temperature and supply from the co
         [medro::bench::warm_vctrl 1.0 -40] [medro::bench::warm_vctrl 1.0 27 {} 1.4]
 } -cleanup {
     unset ::env(SIGNOFF_PROCESS)
-} -result {0.8970 0.8713 0.9372 0.8910}
+} -result {0.8970 0.8698 0.9372 0.8870}
 
 test warm-4 {control voltage moved from a measured lock, up for a higher frequency, down when hot} -body {
     list [medro::bench::warm_vctrl 1.1 27 {0.8 1.0 27}] [medro::bench::warm_vctrl 1.0 125 {0.8 1.0 27}] \
         [medro::bench::warm_vctrl 1.0 27 {0.8 1.0 27 1.8} 1.98] [medro::bench::warm_vctrl 1.0 27 {0.8 1.0 27} 1.98]
-} -result {0.8199 0.7559 0.8027 0.8000}
+} -result {0.8213 0.7559 0.8045 0.8000}
 
 test warm-5 {the core starts charging from halfway up its ramp, the loop at its lock} -body {
     medro::bench::warm_start 0.85 1.4

@@ -31,13 +31,12 @@ namespace eval ::medro::bench {
 
     # Lock points of the extracted core at 27 C and 1.8 V by process corner, for warm starts
     # and the first code guess: frequency at the mid code (MHz), vctrl at 1.00 MHz (V), the
-    # core's gain d(ln f)/d(vctrl) (1/V), vctrl's change with temperature (V/K) and with the
-    # supply (V/V) at a fixed frequency, and the code 0 capacitance that fits the corner on
-    # the design's map (fF)
+    # change of vctrl with frequency (V/MHz), with temperature (V/K) and with the supply (V/V),
+    # and the code 0 capacitance that fits the corner on the design's map (fF)
     variable lockPoints {
-        tt {f_mid 0.955 vctrl 0.819 gain 4.8 tempco -0.00045 supply 0.015 zero 1278}
-        ss {f_mid 0.787 vctrl 0.897 gain 4.1 tempco -0.00060 supply 0.015 zero 1176}
-        ff {f_mid 1.267 vctrl 0.753 gain 5.5 tempco -0.00020 supply 0.015 zero 1372}
+        tt {f_mid 0.955 vctrl 0.819 slope 0.213 tempco -0.00045 supply 0.025 zero 1278}
+        ss {f_mid 0.787 vctrl 0.897 slope 0.272 tempco -0.00060 supply 0.025 zero 1176}
+        ff {f_mid 1.267 vctrl 0.753 slope 0.165 tempco -0.00020 supply 0.025 zero 1372}
     }
 }
 
@@ -266,7 +265,7 @@ proc ::medro::bench::warm_vctrl {frequency temp {from {}} {vdd {}}} {
         set vdd 0.0
         set referenceVdd 0.0
     }
-    format %.4f [expr {$vctrl + log($frequency / $reference) / [dict get $point gain] \
+    format %.4f [expr {$vctrl + [dict get $point slope] * ($frequency - $reference) \
         + [dict get $point tempco] * ($temp - $referenceTemp) \
         + [dict get $point supply] * ($vdd - $referenceVdd)}]
 }

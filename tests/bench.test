@@ -383,20 +383,26 @@ test warm-2 {a corner not in the table, or none, takes the typical lock point} -
 } -result 1
 
 # At ss, 0.897 V at 1 MHz, 27 C and 1.8 V: 0.9 MHz adds -0.1 MHz * 0.272 V/MHz = -27.2 mV,
-# -40 C adds 67 K * 0.6 mV/K = +40.2 mV, and 1.4 V adds -0.4 V * 25 mV/V = -10 mV
+# -40 C adds 67 K * 0.44 mV/K = +29.5 mV, 1.4 V adds -0.4 V * 34 mV/V = -13.6 mV, and 125 C at
+# 1.98 V adds -98 K * 0.44 mV/K + 0.18 V * (34 + 98 * 0.28) mV/V = -32.1 mV
 test warm-3 {control voltage for a frequency, temperature and supply from the corner's lock point} -setup {
     set ::env(SIGNOFF_PROCESS) ss
 } -body {
     list [medro::bench::warm_vctrl 1.0 27] [medro::bench::warm_vctrl 0.9 27] \
-        [medro::bench::warm_vctrl 1.0 -40] [medro::bench::warm_vctrl 1.0 27 {} 1.4]
+        [medro::bench::warm_vctrl 1.0 -40] [medro::bench::warm_vctrl 1.0 27 {} 1.4] \
+        [medro::bench::warm_vctrl 1.0 125 {} 1.98]
 } -cleanup {
     unset ::env(SIGNOFF_PROCESS)
-} -result {0.8970 0.8698 0.9372 0.8870}
+} -result {0.8970 0.8698 0.9265 0.8834 0.8649}
 
-test warm-4 {control voltage moved from a measured lock, up for a higher frequency, down when hot} -body {
+# At tt from 0.8 V at 1 MHz: 1.1 MHz adds 21.3 mV, 125 C adds -98 K * 0.4 mV/K = -39.2 mV,
+# 1.98 V adds 0.18 V * 34 mV/V = 6.1 mV at 27 C and 0.58 V * 61.4 mV/V = 35.6 mV from 1.4 V
+# at 125 C
+test warm-4 {control voltage moved from a measured lock, up for a higher frequency and supply, down when hot} -body {
     list [medro::bench::warm_vctrl 1.1 27 {0.8 1.0 27}] [medro::bench::warm_vctrl 1.0 125 {0.8 1.0 27}] \
-        [medro::bench::warm_vctrl 1.0 27 {0.8 1.0 27 1.8} 1.98] [medro::bench::warm_vctrl 1.0 27 {0.8 1.0 27} 1.98]
-} -result {0.8213 0.7559 0.8045 0.8000}
+        [medro::bench::warm_vctrl 1.0 27 {0.8 1.0 27 1.8} 1.98] [medro::bench::warm_vctrl 1.0 27 {0.8 1.0 27} 1.98] \
+        [medro::bench::warm_vctrl 1.0 125 {0.8 1.0 125 1.4} 1.98]
+} -result {0.8213 0.7608 0.8061 0.8000 0.8356}
 
 test warm-5 {the core starts charging from halfway up its ramp, the loop at its lock} -body {
     medro::bench::warm_start 0.85 1.4

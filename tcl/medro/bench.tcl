@@ -31,12 +31,13 @@ namespace eval ::medro::bench {
 
     # Lock points of the extracted core at 27 C and 1.8 V by process corner, for warm starts
     # and the first code guess: frequency at the mid code (MHz), vctrl at 1.00 MHz (V), the
-    # change of vctrl with frequency (V/MHz), with temperature (V/K) and with the supply (V/V),
-    # and the code 0 capacitance that fits the corner on the design's map (fF)
+    # change of vctrl with frequency (V/MHz), with temperature (V/K) and with the supply (V/V,
+    # growing by supply_tempco each kelvin), and the code 0 capacitance that fits the corner on
+    # the design's map (fF)
     variable lockPoints {
-        tt {f_mid 0.955 vctrl 0.819 slope 0.213 tempco -0.00045 supply 0.025 zero 1278}
-        ss {f_mid 0.787 vctrl 0.897 slope 0.272 tempco -0.00060 supply 0.025 zero 1176}
-        ff {f_mid 1.267 vctrl 0.753 slope 0.165 tempco -0.00020 supply 0.025 zero 1372}
+        tt {f_mid 0.955 vctrl 0.819 slope 0.213 tempco -0.00040 supply 0.034 supply_tempco 0.00028 zero 1278}
+        ss {f_mid 0.787 vctrl 0.897 slope 0.272 tempco -0.00044 supply 0.034 supply_tempco 0.00028 zero 1176}
+        ff {f_mid 1.267 vctrl 0.753 slope 0.165 tempco -0.00029 supply 0.034 supply_tempco 0.00028 zero 1372}
     }
 }
 
@@ -252,7 +253,7 @@ proc ::medro::bench::expected {code} {
 
 # Control voltage at which the core runs at a frequency (MHz), temperature and supply, moved
 # from a measured lock (vctrl, frequency, temperature and supply) or else from the corner's
-# lock point
+# lock point. Without both supplies, the supply term is left out.
 proc ::medro::bench::warm_vctrl {frequency temp {from {}} {vdd {}}} {
     variable trimTemp
     variable trimVdd
@@ -262,12 +263,15 @@ proc ::medro::bench::warm_vctrl {frequency temp {from {}} {vdd {}}} {
     }
     lassign $from vctrl reference referenceTemp referenceVdd
     if {$vdd eq "" || $referenceVdd eq ""} {
-        set vdd 0.0
-        set referenceVdd 0.0
+        set vdd $trimVdd
+        set referenceVdd $trimVdd
     }
+    set shift {{point temp vdd} {
+        set supply [expr {[dict get $point supply] + [dict get $point supply_tempco] * ($temp - 27.0)}]
+        expr {[dict get $point tempco] * ($temp - 27.0) + $supply * ($vdd - 1.8)}
+    }}
     format %.4f [expr {$vctrl + [dict get $point slope] * ($frequency - $reference) \
-        + [dict get $point tempco] * ($temp - $referenceTemp) \
-        + [dict get $point supply] * ($vdd - $referenceVdd)}]
+        + [apply $shift $point $temp $vdd] - [apply $shift $point $referenceTemp $referenceVdd]}]
 }
 
 # Initial conditions near lock. The relaxation core starts charging with its ramp halfway

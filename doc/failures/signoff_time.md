@@ -1,34 +1,143 @@
-# Sign-off time after the strip array and the segmented DAC
+# Sign-off time of the oscillator's lock runs
+
+Most of the oscillator's spec check is lock runs: transients of the whole oscillator, with
+the extracted core, from a warm start to a locked frequency. The trim, supply, startup and
+lock benches each begin with their own trim search at 27 C and 1.8 V, because no bench may
+read another's result, and the range bench makes two lock runs for each of its 12 mismatch
+samples at every corner.
 
 ## Symptom
+
 The osc bench at tt took 150 s with the extracted core and the segmented trim DAC, against
 56 s for the first cut (one thread, 2026-12-25). Every lock run of the trim, range, supply,
-startup and lock benches grew alike, and a whole sign-off run took far longer than its
-30 minute aim.
+startup and lock benches grew alike, and a whole sign-off run spent 40 to 64 minutes in its
+spec check on 8 cores (3826 s in the CI run of 2026-12-25), against the 30 minute aim.
+
+A lock run of 40 us took 57 to 113 s on one thread, 77 s on average over the 21 runs of the
+trim bench at the six points of tt. The trim search at 27 C and 1.8 V took 2 lock runs at
+tt, 3 at ss and 5 at ff (`signoff sim` of the trim bench, extracted core, 2026-12-25), and
+the trim bench took 230 s at tt, 284 s at ss and 552 s at ff for one point.
 
 ## Cause
+
 Two changes added devices that ngspice evaluates at every time step. The resistor array is
 now 123 unit strips, and each res_high_po strip is a subcircuit with two voltage-dependent
 resistors and two capacitors, so the array went from 10 behavioural resistors to 164. The
 segmented DAC added its switches and a static decoder (see the design note on the decoder's
 cost).
 
+Each run also spent much of its record on its own start:
+
+- Released from its operating point, the relaxation core sat at its Schmitt trigger's
+  balance point for about 1.3 us before its first edge. With no dump in that time the
+  integrator ran vctrl up by about 0.1 V, and the loop needed 10 to 20 us to come back,
+  which is what the 40 us record paid for.
+- The mid-code run started every corner from vctrl = 0.83 V, and later runs started from
+  the mid-code run's vctrl, up to 60 mV from their own lock at ss.
+- The first code guess used the design's code 0 capacitance, 1249 fF, while the corners'
+  runs fit 1278 fF at tt, 1176 fF at ss and 1372 fF at ff. The guess was one or two codes
+  off at ss and ff, and each miss cost a run.
+- With the step capped at 10 ns, some codes show a spurious period pattern of up to 1%
+  (ff codes 32 and 61 at 27 C, tt code 27 at -40 C and 1.98 V). A spread above 0.05% made
+  the run start again, which never cured it, and the mean of 20 periods still moved by up
+  to 0.15% with the window.
+
 ## Fix
-The lock runs use the KLU solver and cap their time step at 10 ns instead of 2 ns. At tt
-the larger step moved the locked frequency by 0.005%, the spread of 20 periods from 0.004%
-to 0.011% and the drift figure from 0.00002% to 0.0003%, all far inside their rows, and cut
-the run time by a quarter. A looser reltol of 1e-3 was tried and refused, because the
-spread rose to 0.19% at reltol 1e-3 alone and to 1.3% with the larger step. The osc and
-lock benches keep the 2 ns step. The drift figure compares two windows of one record to
-0.005%, and at 10 ns it read 0.0043% at ss against 0.0002% at 2 ns. After the lock bench's
-trim step to code 31 at tt, the 10 ns step left a spurious period pattern of 0.7% that
-never settled, so the time-constant fit failed, while at 2 ns the spread was 0.002% and
-tau 1.76 us. The mean period of the two runs differed by 0.05% (extracted core,
-2026-12-25). The trim, range, supply and startup benches keep 10 ns, because they use only
-mean frequencies or a 2% settling band. The same spurious pattern shows in some of their
-lock runs (a spread of 0.9% at code 61 at the ff trim point), so a run's spread there is no
-measure of its lock, and each such run is repeated once from where it ended, which costs
-time.
-The sign-off run is still longer than its aim. The next savings are the trim search's first
-warm start, which is the same for every process corner today, so the fast corner's first
-lock run often needs a second attempt, and shorter records where the loop has settled.
+
+The lock runs use the KLU solver. A looser reltol of 1e-3 was tried and refused, because
+the spread of a lock run rose to 0.19%. The osc and lock benches keep their 2 ns step: at
+10 ns the drift figure read 0.0043% of numerical noise at ss, and after the lock bench's
+trim step the spurious pattern never settled, so its time-constant fit failed.
+
+Each lock run now works as follows:
+
+- The relaxation core starts charging halfway up its ramp (initial conditions on ramp,
+  swb, sch and osc), so its first dump comes a quarter period after release and vctrl
+  starts at its mean.
+- vctrl starts from a table of lock points for each process corner (vctrl at 1.00 MHz, 27 C
+  and 1.8 V, with its change per MHz, per kelvin and per volt of supply), or from the last
+  run, moved by the same coefficients. At 27 C and 1.8 V the warm start lands within 2 mV of
+  the lock, and at the other points within 2 to 15 mV.
+- The first code guess uses the corner's own code 0 capacitance. The search then takes two
+  runs at every corner (the mid code and the predicted code) and a third only when the
+  refit moves the code.
+- The step is capped at 5 ns. For 18 us at 27 C this took 43.0 s at tt, 37.0 s at ss and
+  36.3 s at ff, against 43.8, 31.6 and 40.8 s at 10 ns, with no period pattern, and at ff
+  code 61 the frequency matched a 2 ns run within 0.002%.
+- A run averages 12 periods after 10 us for the loop to settle, 25 us at 1 MHz. The supply
+  bench's runs settle for 16 us, because its slope takes the difference of two runs. A run
+  whose window halves differ by more than 0.05% is run again from the lock it reached.
+- Only the three written vectors are saved.
+
+Running the range bench's two codes in one ngspice session was not done. Parsing and the
+operating point take 1.3 s of a 70 s run, so it would save under 2%.
+
+## Lock runs of a whole sign-off run
+
+The counts below are per sign-off run: the trim bench at 6 points of 3 corners, the range
+bench for 12 samples at 3 corners, and the supply, startup and lock benches at 3 corners.
+The times are the counts multiplied by the run times measured with `signoff sim` on one
+thread (2026-12-25, extracted core), with the retries that those runs showed.
+
+| Bench | Lock runs before | CPU before | Lock runs after | CPU after |
+|---|---|---|---|---|
+| trim | 86 | 6600 s | 69, with 12 retune runs | 3450 s |
+| range | 90 | 6900 s | 72 | 3300 s |
+| supply | 23 | 1800 s | 15 | 830 s |
+| startup | 10, and 3 ramps of 80 us | 1200 s | 6, and 3 ramps | 730 s |
+| lock | 10, and 3 steps of 60 us | 1200 s | 6, and 3 steps | 720 s |
+| All | 225 | 17700 s | 174 | 9000 s |
+
+The trim bench at the six points of tt took 1626 s before and 1124 s after, with a retune
+run at the four points away from 27 C. The oscillator's lock runs take about half the CPU
+time of before. If the other benches of
+the spec check take about 3000 s, the whole check needs 58% of its former CPU time, and
+scaled from the measured 40 to 64 minutes it takes about 23 to 37 minutes. This is an
+estimate, not a sign-off run. The 30 minute aim is not met at the top of that
+range, and the model bench (two lock runs at each corner) and its fault, which reruns it at
+every corner, come on top. The range bench is now the largest share, and its 72 runs can
+only get shorter, not fewer.
+
+## Figures before and after
+
+All figures are from `signoff sim` runs of 2026-12-25 on the extracted core, before on the
+committed benches and after on the changed ones. The trim code and residual are at 27 C and
+1.8 V.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| trim code | 27 | 27 | 6 | 6 | 61 | 61 |
+| error at the code (%) | -0.352 | -0.349 | -0.086 | -0.075 | -0.070 | -0.094 |
+| trim_residual (%) | 0.429 | 0.430 | 0.458 | 0.454 | 0.408 | 0.407 |
+| range headroom, no samples (%) | 25.563 | 25.562 | 5.666 | 5.675 | 1.690 | 1.690 |
+| supply_sens (%/V) | 0.28 (CI) | 0.296 | 0.16 (CI) | 0.303 | 0.71 (CI) | 0.722 |
+| startup t_settle (us) | 20.0 (CI) | 19.98 | 26.8 (CI) | 26.83 | 17.0 (CI) | 17.0 |
+| fll_tau (us) | 1.76 | 1.74 | 3.79 | 3.77 | 1.05 | 1.02 |
+
+The ss residual moved because code 5 is no longer measured: its step now comes from the
+fit, as code 7's did before. At ff the error at the code moved by 0.02%, inside
+the spread of the 10 ns runs of code 61 (0.99905 to 1.00008 MHz). The ss range moved
+by 0.01% because code 63 at 0.597 MHz never settled in 40 us before (a spread of 2.6% on
+its second run).
+
+The supply figures before are from the CI run, and the supply bench's own runs before
+carried the 10 ns pattern. At tt the 1.98 V run read 0.99686 MHz at 10 ns and 0.99704 MHz
+at 5 ns, and a 2 ns run read 0.99706 MHz, so the steeper segment is now 1.8 to 1.98 V. At
+ss the 1.8 V run before repeated with a spread of 1.1% and read 0.98821 and 0.98903 MHz,
+and the 1.4 V run read 0.98774 and then 0.98839 MHz, so a 0.4 V segment could move by
+0.2 %/V between runs.
+
+The error after trim at the six points of tt:
+
+| Point | Before (%) | After (%) |
+|---|---|---|
+| -40 C, 1.4 V | -1.986 | -1.977 |
+| -40 C, 1.98 V | -1.812 | -1.787 |
+| 27 C, 1.4 V | -0.462 | -0.447 |
+| 27 C, 1.98 V | -0.314 | -0.296 |
+| 125 C, 1.4 V | -1.842 | -1.841 |
+| 125 C, 1.98 V | -1.731 | -1.732 |
+
+Both points at 1.98 V ran into the 10 ns pattern before (a spread of 1.2% at -40 C, and a
+second run at 27 C). At 27 C and 1.4 V the run after still drifted by 0.02% with a warm
+start 8 mV off, and the supply bench's longer run at that point read 0.99541 MHz, -0.459%.

@@ -463,6 +463,12 @@ test retune-8 {a fractional correction fails} -body {
     medro::bench::retune_table $path
 } -returnCodes error -result "bench: retune table [file join $scratch fraction.txt] line 11: \"8 48 0.5\" is not \"temp_code temp_c correction\""
 
+test retune-8b {codes and corrections with leading zeros read as decimal} -body {
+    set path [write_file [file join $scratch zeros.txt] \
+        [string map {"\n8 48 1\n" "\n08 48 +09\n"} [read_file $retune]]]
+    dict get [medro::bench::retune_table $path] 8
+} -result 9
+
 test retune-9 {a table short of a code fails} -body {
     medro::bench::retune_table [file join $cases retune_short.txt]
 } -returnCodes error -match glob -result {bench: retune table *retune_short.txt: 15 temperature codes, not 16}

@@ -519,19 +519,22 @@ proc ::medro::bench::retune_table {path} {
         if {$line eq ""} {
             continue
         }
+        # Read the integers as decimal, since Tcl takes a leading zero for octal
         set fields [regexp -all -inline {\S+} $line]
         lassign $fields code temp correction
-        if {[llength $fields] != 3 || ![string is integer -strict $code] \
-            || ![string is double -strict $temp] || ![string is integer -strict $correction]} {
+        if {[llength $fields] != 3 || ![regexp {^\d+$} $code] \
+            || ![string is double -strict $temp] || ![regexp {^[+-]?\d+$} $correction]} {
             error "bench: retune table $path line $number: \"$line\" is not \"temp_code temp_c correction\""
         }
+        scan $code %d code
+        scan $correction %d correction
         if {$code < 0 || $code > 15 || [dict exists $table $code]} {
             error "bench: retune table $path line $number: temperature code $code is out of 0 to 15 or repeated"
         }
         if {abs($temp - (-40 + 11 * $code)) > 1e-6} {
             error "bench: retune table $path line $number: code $code stands for [expr {-40 + 11 * $code}] C, not $temp C"
         }
-        dict set table [expr {$code}] [expr {$correction}]
+        dict set table $code $correction
     }
     if {[dict size $table] != 16} {
         error "bench: retune table $path: [dict size $table] temperature codes, not 16"

@@ -87,7 +87,7 @@ proc die {f32 zero {design {}}} {
     set ::medro::bench::zeroCapacitance [expr {$design eq "" ? $zero : $design}]
     dict set ::medro::bench::lockPoints tt zero $::medro::bench::zeroCapacitance
     rename ::medro::bench::lock_run ::savedLockRun
-    proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40} {count 12}} {
+    proc ::medro::bench::lock_run {name code temp vdd {vctrl 0.8} {stop 40} {count 8}} {
         lassign $::die gain zero
         lappend ::runs [list $code $temp $vdd $vctrl]
         dict create f_mhz [expr {$gain / ($zero + [medro::bench::position $code])}] \
@@ -408,10 +408,10 @@ test warm-5 {the core starts charging from halfway up its ramp, the loop at its 
     medro::bench::warm_start 0.85 1.4
 } -result {.ic v(xosc.vctrl)=0.85 v(xosc.xrelax.vgate)=0.85 v(xosc.vx)=0.9800 v(xosc.xrelax.ramp)=0.7350 v(xosc.xrelax.swb)=0 v(xosc.xrelax.sch)=1.4 v(xosc.osc)=1.4}
 
-test record-1 {a lock run holds 10 us to settle and 12 periods with a fifth to spare, rounded up} -body {
+test record-1 {a lock run holds 10 us to settle and 8 periods with a fifth to spare, rounded up} -body {
     list [medro::bench::record 1.0] [medro::bench::record 0.6] [medro::bench::record 1.25 16] \
         [medro::bench::record 1.0 10 20]
-} -result {25 34 28 34}
+} -result {20 26 24 34}
 
 test window-1 {the window of the last 10 periods of the locked case starts 12.5 us before its end, at 24.25 us} -body {
     medro::bench::window_start $locked 1.8 10

@@ -23,7 +23,7 @@ namespace eval ::medro::bench {
     variable trimRuns 5
 
     # Lock runs: periods averaged, and time left for the loop to settle before them (us)
-    variable runCount 12
+    variable runCount 8
     variable settleTime 10
 
     # Drift between the halves of a lock run's window above which it is run again (%)

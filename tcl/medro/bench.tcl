@@ -26,8 +26,11 @@ namespace eval ::medro::bench {
     variable runCount 8
     variable settleTime 10
 
-    # Drift between the halves of a lock run's window above which it is run again (%)
+    # Drift between the halves of a lock run's window above which it is run again, with a
+    # longer settling time (%, us). At ss, 125 C and 1.4 V the period still creeps by 1% with
+    # a time constant of about 4.5 us after a warm start at the lock's own vctrl.
     variable settledDrift 0.05
+    variable retrySettleTime 25
 
     # Lock points of the extracted core at 27 C and 1.8 V by process corner, for warm starts
     # and the first code guess: frequency at the mid code (MHz), vctrl at 1.00 MHz (V), the
@@ -286,11 +289,13 @@ proc ::medro::bench::warm_start {vctrl vdd} {
 # Run the oscillator from a warm start and measure it once locked. Without a vctrl, the warm
 # start comes from the corner's lock point, and without a stop time (us), the record holds the
 # settling time and the averaged periods at the expected frequency with a fifth to spare. A
-# record whose window halves still differ is run once more from the control voltage it reached.
+# record whose window halves still differ is run once more from the control voltage it
+# reached, with a longer settling time.
 proc ::medro::bench::lock_run {name code temp vdd {vctrl {}} {stop {}} {count {}}} {
     variable runCount
     variable settleTime
     variable settledDrift
+    variable retrySettleTime
     if {$count eq ""} {
         set count $runCount
     }
@@ -322,9 +327,11 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl {}} {stop {}} {count {}
             break
         }
 
-        # Go on from the lock reached, with the window at the measured frequency
+        # Start again from the lock reached, and settle longer before the window
+        set frequency [dict get $figures f_mhz]
         set vctrl [format %.4f [dict get $figures vctrl_v]]
-        set stop [record [dict get $figures f_mhz] $settleTime $count]
+        set settle [expr {max($retrySettleTime, $stop - 1.2 * $count / $frequency)}]
+        set stop [record $frequency $settle $count]
     }
     return $figures
 }

@@ -64,9 +64,11 @@ Each lock run now works as follows:
 - The step is capped at 5 ns. For 18 us at 27 C this took 43.0 s at tt, 37.0 s at ss and
   36.3 s at ff, against 43.8, 31.6 and 40.8 s at 10 ns, with no period pattern, and at ff
   code 61 the frequency matched a 2 ns run within 0.002%.
-- A run averages 12 periods after 10 us for the loop to settle, 25 us at 1 MHz. The supply
+- A run averages 8 periods after 10 us for the loop to settle, 20 us at 1 MHz. The supply
   bench's runs settle for 16 us, because its slope takes the difference of two runs. A run
-  whose window halves differ by more than 0.05% is run again from the lock it reached.
+  whose window halves differ by more than 0.05% is run again from the lock it reached. With
+  no period pattern, 8 periods give the same mean as 12 within 0.01%, and a run of 20 us
+  took 32 to 49 s.
 - Only the three written vectors are saved.
 
 Running the range bench's two codes in one ngspice session was not done. Parsing and the
@@ -81,20 +83,19 @@ thread (2026-12-25, extracted core), with the retries that those runs showed.
 
 | Bench | Lock runs before | CPU before | Lock runs after | CPU after |
 |---|---|---|---|---|
-| trim | 86 | 6600 s | 69, with 12 retune runs | 3450 s |
-| range | 90 | 6900 s | 72 | 3300 s |
-| supply | 23 | 1800 s | 15 | 830 s |
-| startup | 10, and 3 ramps of 80 us | 1200 s | 6, and 3 ramps | 730 s |
-| lock | 10, and 3 steps of 60 us | 1200 s | 6, and 3 steps | 720 s |
-| All | 225 | 17700 s | 174 | 9000 s |
+| trim | 86 | 6600 s | 68, with 12 retune runs | 2600 s |
+| range | 90 | 6900 s | 72 | 2700 s |
+| supply | 23 | 1800 s | 15 | 720 s |
+| startup | 10, and 3 ramps of 80 us | 1200 s | 6, and 3 ramps | 650 s |
+| lock | 10, and 3 steps of 60 us | 1200 s | 6, and 3 steps | 650 s |
+| All | 225 | 17700 s | 173 | 7300 s |
 
-The trim bench at the six points of tt took 1626 s before and 1124 s after, with a retune
-run at the four points away from 27 C. The oscillator's lock runs take about half the CPU
-time of before. If the other benches of
-the spec check take about 3000 s, the whole check needs 58% of its former CPU time, and
-scaled from the measured 40 to 64 minutes it takes about 23 to 37 minutes. This is an
-estimate, not a sign-off run. The 30 minute aim is not met at the top of that
-range, and the model bench (two lock runs at each corner) and its fault, which reruns it at
+The trim bench at the six points of tt took 1626 s before and 878 s after, with a retune
+run at the four points away from 27 C. The oscillator's lock runs take 41% of the CPU time
+of before. If the other benches of the spec check take about 3000 s, the whole check needs
+half its former CPU time, and scaled from the measured 40 to 64 minutes it takes about 20
+to 32 minutes. This is an estimate, not a sign-off run. The 30 minute aim is not met at the
+top of that range, and the model bench (two lock runs at each corner) and its fault, which reruns it at
 every corner, come on top. The range bench is now the largest share, and its 72 runs can
 only get shorter, not fewer.
 
@@ -102,42 +103,47 @@ only get shorter, not fewer.
 
 All figures are from `signoff sim` runs of 2026-12-25 on the extracted core, before on the
 committed benches and after on the changed ones. The trim code and residual are at 27 C and
-1.8 V.
+1.8 V. The startup and lock figures after come from runs whose trim search still averaged
+12 periods. It found the same codes, and their long runs do not depend on it.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | trim code | 27 | 27 | 6 | 6 | 61 | 61 |
-| error at the code (%) | -0.352 | -0.349 | -0.086 | -0.075 | -0.070 | -0.094 |
+| error at the code (%) | -0.352 | -0.348 | -0.086 | -0.071 | -0.070 | -0.094 |
 | trim_residual (%) | 0.429 | 0.430 | 0.458 | 0.454 | 0.408 | 0.407 |
-| range headroom, no samples (%) | 25.563 | 25.562 | 5.666 | 5.675 | 1.690 | 1.690 |
-| supply_sens (%/V) | 0.28 (CI) | 0.296 | 0.16 (CI) | 0.303 | 0.71 (CI) | 0.722 |
+| range headroom, no samples (%) | 25.563 | 25.573 | 5.666 | 5.682 | 1.690 | 1.690 |
+| supply_sens (%/V) | 0.275 | 0.295 | 0.161 | 0.305 | 0.712 | 0.720 |
 | startup t_settle (us) | 20.0 (CI) | 19.98 | 26.8 (CI) | 26.83 | 17.0 (CI) | 17.0 |
 | fll_tau (us) | 1.76 | 1.74 | 3.79 | 3.77 | 1.05 | 1.02 |
 
 The ss residual moved because code 5 is no longer measured: its step now comes from the
-fit, as code 7's did before. At ff the error at the code moved by 0.02%, inside
-the spread of the 10 ns runs of code 61 (0.99905 to 1.00008 MHz). The ss range moved
-by 0.01% because code 63 at 0.597 MHz never settled in 40 us before (a spread of 2.6% on
-its second run).
+fit, as code 7's did before. At ff the error at the code moved by 0.02%, inside the spread
+of the 10 ns runs of code 61 (0.99905 to 1.00008 MHz). At ss the range moved by 0.016%,
+because code 63 at 0.597 MHz never settled in 40 us before (a spread of 2.6% on its second
+run), and at tt by 0.01%, with code 0 reading 1.25573 MHz against 1.25563 MHz.
 
-The supply figures before are from the CI run, and the supply bench's own runs before
-carried the 10 ns pattern. At tt the 1.98 V run read 0.99686 MHz at 10 ns and 0.99704 MHz
-at 5 ns, and a 2 ns run read 0.99706 MHz, so the steeper segment is now 1.8 to 1.98 V. At
-ss the 1.8 V run before repeated with a spread of 1.1% and read 0.98821 and 0.98903 MHz,
-and the 1.4 V run read 0.98774 and then 0.98839 MHz, so a 0.4 V segment could move by
-0.2 %/V between runs.
+The supply bench's runs before carried the 10 ns pattern. At tt the 1.98 V run read
+0.99686 MHz at 10 ns and 0.99704 MHz at 5 ns, and a 2 ns run read 0.99706 MHz, so the
+steeper segment is now 1.8 to 1.98 V. At ss (-40 C, code 6) the bench before read 0.98839,
+0.98903 and 0.98916 MHz at 1.4, 1.8 and 1.98 V, the last two with a spread of about 1%. At
+5 ns it reads 0.98838, 0.98843 and 0.98897 MHz, and 2 ns runs read 0.98850 MHz at 1.8 V and
+0.98902 MHz at 1.98 V, so the sensitivity at ss is 0.29 to 0.31 %/V, and the 0.16 %/V of
+before was the pattern's. At ff the runs before were clean, and the figure moved by
+0.01 %/V.
 
 The error after trim at the six points of tt:
 
 | Point | Before (%) | After (%) |
 |---|---|---|
-| -40 C, 1.4 V | -1.986 | -1.977 |
+| -40 C, 1.4 V | -1.986 | -1.980 |
 | -40 C, 1.98 V | -1.812 | -1.787 |
-| 27 C, 1.4 V | -0.462 | -0.447 |
+| 27 C, 1.4 V | -0.462 | -0.448 |
 | 27 C, 1.98 V | -0.314 | -0.296 |
-| 125 C, 1.4 V | -1.842 | -1.841 |
-| 125 C, 1.98 V | -1.731 | -1.732 |
+| 125 C, 1.4 V | -1.842 | -1.832 |
+| 125 C, 1.98 V | -1.731 | -1.729 |
 
 Both points at 1.98 V ran into the 10 ns pattern before (a spread of 1.2% at -40 C, and a
-second run at 27 C). At 27 C and 1.4 V the run after still drifted by 0.02% with a warm
-start 8 mV off, and the supply bench's longer run at that point read 0.99541 MHz, -0.459%.
+second run at 27 C), and at 125 C and 1.4 V the run before was repeated with a spread of
+0.07%. At 27 C and 1.4 V the loop settles slowly even from a warm start within 1 mV: the
+run after drifted by 0.012% over its window, and the supply bench's longer run at that point
+read 0.99541 MHz, -0.459%.

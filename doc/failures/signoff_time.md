@@ -65,10 +65,13 @@ Each lock run now works as follows:
   36.3 s at ff, against 43.8, 31.6 and 40.8 s at 10 ns, with no period pattern, and at ff
   code 61 the frequency matched a 2 ns run within 0.002%.
 - A run averages 8 periods after 10 us for the loop to settle, 20 us at 1 MHz. The supply
-  bench's runs settle for 16 us, because its slope takes the difference of two runs. A run
-  whose window halves differ by more than 0.05% is run again from the lock it reached. With
+  bench's runs settle for 16 us, because its slope takes the difference of two runs. With
   no period pattern, 8 periods give the same mean as 12 within 0.01%, and a run of 20 us
   took 32 to 49 s.
+- A run whose window halves differ by more than 0.05% is run again from the lock it
+  reached, settling for 25 us. At ss, 125 C and 1.4 V the period creeps by 1% with a time
+  constant of about 4.5 us even from the lock's own vctrl, so the state that creeps is not
+  vctrl, and only the longer record settles it (see below).
 - Only the three written vectors are saved.
 
 Running the range bench's two codes in one ngspice session was not done. Parsing and the
@@ -83,12 +86,12 @@ thread (2026-12-25, extracted core), with the retries that those runs showed.
 
 | Bench | Lock runs before | CPU before | Lock runs after | CPU after |
 |---|---|---|---|---|
-| trim | 86 | 6600 s | 68, with 12 retune runs | 2600 s |
+| trim | 86 | 6600 s | 70, with 12 retune runs | 2700 s |
 | range | 90 | 6900 s | 72 | 2700 s |
 | supply | 23 | 1800 s | 15 | 720 s |
 | startup | 10, and 3 ramps of 80 us | 1200 s | 6, and 3 ramps | 650 s |
 | lock | 10, and 3 steps of 60 us | 1200 s | 6, and 3 steps | 650 s |
-| All | 225 | 17700 s | 173 | 7300 s |
+| All | 225 | 17700 s | 175 | 7400 s |
 
 The trim bench at the six points of tt took 1626 s before and 878 s after, with a retune
 run at the four points away from 27 C. The oscillator's lock runs take 41% of the CPU time
@@ -147,3 +150,9 @@ second run at 27 C), and at 125 C and 1.4 V the run before was repeated with a s
 0.07%. At 27 C and 1.4 V the loop settles slowly even from a warm start within 1 mV: the
 run after drifted by 0.012% over its window, and the supply bench's longer run at that point
 read 0.99541 MHz, -0.459%.
+
+At ss, 125 C and 1.4 V, the worst point of ss, the bench before read 0.97901 MHz (-2.099%)
+from its 40 us record. With 8 periods after 10 us the run after read 0.97846 MHz with a
+drift of 0.064%, and its rerun, settled for 25 us, read 0.97916 MHz (-2.084%) with a drift
+of 0.003%. The rerun makes this point cost as much as before (292 s against 285 s). The
+node that creeps there is not found yet, and a warm start on it would save the rerun.

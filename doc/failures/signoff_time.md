@@ -70,8 +70,8 @@ Each lock run now works as follows:
   took 32 to 49 s.
 - A run whose window halves differ by more than 0.05% is run again from the lock it
   reached, settling for 25 us. At ss, 125 C and 1.4 V the period creeps by 1% with a time
-  constant of about 4.5 us even from the lock's own vctrl, so the state that creeps is not
-  vctrl, and only the longer record settles it (see below).
+  constant of about 4.5 us even from the lock's own vctrl, and only the longer record
+  settles it (see below).
 - Only the three written vectors are saved.
 
 Running the range bench's two codes in one ngspice session was not done. Parsing and the
@@ -154,5 +154,10 @@ read 0.99541 MHz, -0.459%.
 At ss, 125 C and 1.4 V, the worst point of ss, the bench before read 0.97901 MHz (-2.099%)
 from its 40 us record. With 8 periods after 10 us the run after read 0.97846 MHz with a
 drift of 0.064%, and its rerun, settled for 25 us, read 0.97916 MHz (-2.084%) with a drift
-of 0.003%. The rerun makes this point cost as much as before (292 s against 285 s). The
-node that creeps there is not found yet, and a warm start on it would save the rerun.
+of 0.003%. The rerun makes this point cost as much as before (292 s against 285 s). A
+20 us run from the lock's own vctrl (0.8389 V) shows why: the mean of vctrl over the first
+period is already 0.8421 V, and it decays to 0.8392 V by 19 us, while vx, vref, the OTA's
+first stage and the bias stay within 0.2 mV. The first dump there comes late enough for
+the integrator to run 3 mV away, and the loop is slow at this point. A start with the ramp
+nearer its upper trip point at the slow corner would save the rerun, but it is not tried
+yet.

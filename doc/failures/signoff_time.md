@@ -158,6 +158,7 @@ of 0.003%. The rerun makes this point cost as much as before (292 s against 285 
 20 us run from the lock's own vctrl (0.8389 V) shows why: the mean of vctrl over the first
 period is already 0.8421 V, and it decays to 0.8392 V by 19 us, while vx, vref, the OTA's
 first stage and the bias stay within 0.2 mV. The first dump there comes late enough for
-the integrator to run 3 mV away, and the loop is slow at this point. A start with the ramp
-nearer its upper trip point at the slow corner would save the rerun, but it is not tried
-yet.
+the integrator to run 3 mV away, and the loop is slow at this point. Starting the ramp at 0.6 vdd instead of 0.525 vdd turned
+the kick to -1.3 mV there but to -3.4 mV at tt, 27 C and 1.8 V (from +1.4 mV), so a start
+near 0.56 vdd might cut it to a third at both. It is not taken, because it was not run at
+every point.

@@ -154,11 +154,11 @@ read 0.99541 MHz, -0.459%.
 At ss, 125 C and 1.4 V, the worst point of ss, the bench before read 0.97901 MHz (-2.099%)
 from its 40 us record. With 8 periods after 10 us the run after read 0.97846 MHz with a
 drift of 0.064%, and its rerun, settled for 25 us, read 0.97916 MHz (-2.084%) with a drift
-of 0.003%. The rerun makes this point cost as much as before (292 s against 285 s). A
-20 us run from the lock's own vctrl (0.8389 V) shows why: the mean of vctrl over the first
-period is already 0.8421 V, and it decays to 0.8392 V by 19 us, while vx, vref, the OTA's
-first stage and the bias stay within 0.2 mV. The first dump there comes late enough for
-the integrator to run 3 mV away, and the loop is slow at this point. Starting the ramp at 0.6 vdd instead of 0.525 vdd turned
-the kick to -1.3 mV there but to -3.4 mV at tt, 27 C and 1.8 V (from +1.4 mV), so a start
-near 0.56 vdd might cut it to a third at both. It is not taken, because it was not run at
-every point.
+of 0.003%. The rerun makes this point cost as much as before (292 s against 285 s). A 20 us
+run from the lock's own vctrl (0.8389 V) shows why: the mean of vctrl over the first period
+is already 0.8421 V, and it decays to 0.8392 V by 19 us, while vx, vref, the OTA's first
+stage and the bias stay within 0.2 mV. The first dump there comes late enough for the
+integrator to run 3 mV away, and the loop is slow at this point. Starting the ramp at 0.6
+vdd instead of 0.525 vdd turned the kick to -1.3 mV there but to -3.4 mV at tt, 27 C and 1.8
+V (from +1.4 mV), so a start near 0.56 vdd might cut it to a third at both. It is not taken,
+because it was not run at every point.

@@ -57,7 +57,7 @@ Each lock run now works as follows:
 - vctrl starts from a table of lock points for each process corner (vctrl at 1.00 MHz, 27 C
   and 1.8 V, with its change per MHz, per kelvin and per volt of supply), or from the last
   run, moved by the same coefficients. At 27 C and 1.8 V the warm start lands within 2 mV of
-  the lock, and at the other points within 2 to 15 mV.
+  the lock, and at the other points within 9 mV.
 - The first code guess uses the corner's own code 0 capacitance. The search then takes two
   runs at every corner (the mid code and the predicted code) and a third only when the
   refit moves the code.

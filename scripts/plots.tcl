@@ -213,5 +213,5 @@ foreach end [lrange $rises 1 end] period [medro::measure::periods $rises] {
     lappend points [expr {1e6 * $end}] [expr {1e-6 / $period}]
 }
 figure startup "Start-up from a 10 us supply ramp, tt, 27 C, 1.8 V (extracted core)" \
-    [panel 36 310 {0 80} {0 1.6} "time (us)" "frequency of each period (MHz)" \
+    [panel 36 310 {0 80} {0 3} "time (us)" "frequency of each period (MHz)" \
         [list [dict create label "" colour #1f4e9c points $points]] 0 {0.98 1.02}]

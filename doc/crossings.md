@@ -166,12 +166,12 @@ slow_rc_low (failed): `osc slow_rc_low: f_mhz=1.3772, spread_pct=0.029629, duty_
 | Supply current, locked, mid code, typical, 1.8 V, 27 C | at most 30 | 21.398 | uA | slow_rc_low | 21.398 | 21.398 | met on the schematic |
 | Locked frequency of the last 20 periods against the 20 before, ten loop time constants after the warm start | at most 0.005 | 0.0028076 | % | slow_rc_low | 0.0028076 | 0.0028076 | met on the schematic |
 
-fast_rc_high (failed): `osc fast_rc_high: the post of bench osc exited with 1: "error "$what: need at least $count periods, got [llength $values]""; see build/signoff/medro-crossings.sim.osc/spec/osc/fast_rc_high/post.log`
+fast_rc_high (failed): `osc fast_rc_high: f_mhz=0.70549, spread_pct=0.0036641, duty_pct=52.432, idd_ua=29.511, vctrl_v=0.71391, ripple_mv=107.14, drift_pct=0.00013483, drift_signed_pct=-0.00013483, drift_start_us=18.072`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Locked frequency at mid trim code (100000), typical | at least 0.95, at most 1.05 |  | MHz |  |  |  | not measured |
-| Locked: largest deviation of the last 20 periods from their mean, mid code | at most 0.2 |  | % |  |  |  | not measured |
-| Supply current, locked, mid code, typical, 1.8 V, 27 C | at most 30 |  | uA |  |  |  | not measured |
-| Locked frequency of the last 20 periods against the 20 before, ten loop time constants after the warm start | at most 0.005 |  | % |  |  |  | not measured |
+| Locked frequency at mid trim code (100000), typical | at least 0.95, at most 1.05 | 0.70549 | MHz | fast_rc_high | 0.70549 | 0.70549 | missed on the schematic |
+| Locked: largest deviation of the last 20 periods from their mean, mid code | at most 0.2 | 0.0036641 | % | fast_rc_high | 0.0036641 | 0.0036641 | met on the schematic |
+| Supply current, locked, mid code, typical, 1.8 V, 27 C | at most 30 | 29.511 | uA | fast_rc_high | 29.511 | 29.511 | met on the schematic |
+| Locked frequency of the last 20 periods against the 20 before, ten loop time constants after the warm start | at most 0.005 | 0.00013483 | % | fast_rc_high | 0.00013483 | 0.00013483 | met on the schematic |
 

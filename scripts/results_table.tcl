@@ -1,5 +1,7 @@
 # Datasheet results table from a sign-off run
 
+package require csv
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 lassign $argv runFolder runName
 if {$runFolder eq "" || $runName eq ""} {
@@ -41,11 +43,11 @@ foreach file {signoff/medro.limits.toml signoff/medro.toml} {
 set names {}
 set worst [dict create]
 foreach line [lrange [lines_of [file join $runFolder values.csv]] 1 end] {
-    lassign [split $line ,] name where value unit
+    lassign [csv::split $line] name where value unit
     if {![string is double -strict $value]} {
         error "results_table: \"$value\" of $name at $where is not a number"
     }
-    set corner [lindex $where 0]
+    set corner [lindex [split $where ", "] 0]
     if {$name ni $names} {
         lappend names $name
     }

@@ -173,7 +173,7 @@ with estimated wire loads.
 
 | Cell | Area (um2) | Wiring (fF) | DRC (Magic, KLayout) | LVS | Own row at tt, ss, ff |
 |---|---|---|---|---|---|
-| medro_bias | 3,778 | 339 | clean | match | bias_cell_start 6.0, 8.5, 5.5 us (at most 20) |
+| medro_bias | 3,778 | 336 | clean | match | bias_cell_start 6.0, 8.5, 5.5 us (at most 20) |
 | medro_ota | 7,383 | 340 | clean | match | ota_buffer_pm 66.0, 70.4, 62.3 deg at the worse supply (at least 55) |
 | medro_rarray | 56,122 | 607 | clean | match | rarray_vref 0.700 at every corner (0.693 to 0.707) |
 

@@ -1,0 +1,223 @@
+# MEDRO 1.00 MHz frequency-locked RC oscillator
+
+MEDRO is a 1.00 MHz clock for the sleep and wake-up timer of a duty-cycled radio in SKY130.
+It needs no crystal and no external part. You trim it once at 27 C and 1.8 V with a 6-bit
+code, and it then holds its frequency from 1.4 to 1.98 V and from -40 to 125 C. A small
+trim register, medro_trim, can retune the code in the field from a temperature code that
+the radio supplies.
+
+A switched-capacitor resistor is balanced against two poly resistors by an integrating
+OTA, and the OTA steers a current-controlled relaxation core. Locked, the frequency is
+
+    f = (I_H - I_G) / (C_S (1 - a) vdd),   I_H = a vdd / R_H,   I_G = (1 - a) vdd / R_G
+
+with a = 0.70 set by a resistor divider. vdd cancels, so the frequency depends on two poly
+resistors and the sampling capacitor C_S, which the trim code selects. The two resistor
+types have different positive temperature coefficients, and their difference current
+cancels the first-order drift.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.4 to 1.98 V |
+| vss | supply | ground |
+| trim5 to trim0 | input | trim code, CMOS levels from vdd. A higher code lowers the frequency |
+| clk_out | output | 1.00 MHz clock, about 53% duty, into up to 1 pF |
+
+The oscillator is the SPICE subcircuit `medro_osc` in `spice/medro_osc.spice`. Its core
+(bias, OTA and resistor array) is drawn, and the other cells are schematics.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.40 | 1.80 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Load on clk_out | | | 1 | pF |
+| Supply ramp from zero (start-up row) | | 10 | | us |
+| Trim point | | 27 C, 1.8 V | | |
+
+## Trimming
+
+Measure clk_out at 27 C and 1.8 V and choose the code nearest 1.00 MHz. Code 100000 locks
+near 0.955 MHz at typical, and each code step moves the frequency by 0.76 to 0.90%, so a
+search from code 100000 needs two or three measurements. The code is monotonic by design.
+Codes 0 and 63 give about 1.25 and 0.73 MHz at typical, which covers the process corners
+and three sigma of mismatch at 27 C and 1.8 V.
+
+## Trim register medro_trim
+
+medro_trim (`rtl/medro_trim.sv`) is clocked by clk_out. It passes the factory code to the
+trim pins, and with the retune enabled it adds the signed correction that a 16-entry table
+gives for the radio's temperature code, clamped to 0 to 63. The correction is always added
+to the factory code, never to the register's own last output, so a change of temperature
+code never walks the trim. The temperature code n stands for -40 + 11 n C.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_out | input | 1 | oscillator output; every flop runs on its rising edge |
+| rst_n | input | 1 | asynchronous active-low reset; while it is low, trim equals factory_code |
+| factory_code | input | 6 | factory trim from the non-volatile store, static after power-up |
+| temp_code | input | 4 | temperature code from the radio, synchronised inside |
+| retune_en | input | 1 | retune enable, synchronised inside; low gives trim equal to factory_code |
+| trim | output | 6 | to trim5 to trim0 of the oscillator |
+
+| Register | Bits | Function |
+|---|---|---|
+| reset_sync | 2 | reset synchroniser, set at once by rst_n and released on a clock edge |
+| temp_meta, temp_sync | 4 + 4 | two-flop synchroniser of temp_code |
+| temp_last | 4 | last synchronised code, which selects the table entry |
+| enable_sync | 2 | synchroniser of retune_en |
+| trim_q | 6 | clamp(factory_code + table[temp_last], 0, 63) |
+| running | 1 | cleared by reset, selects factory_code until trim_q has been loaded |
+
+A new temperature code reaches the trim pins on the fourth rising edge of clk_out, and
+only after it has been the same on two edges, so a code caught while it changes never
+reaches the pins. A change of retune_en takes effect on the third edge. While rst_n is low
+and until the first edge after its release, the pins follow factory_code. The table is the
+parameter CORRECTIONS (sixteen signed 6-bit entries), whose default is generated from the
+model by `scripts/retune_table.tcl` into `rtl/medro_retune_table.svh`.
+
+The register has 23 flops and 142 cells and occupies 1,371 um2 of a 60 um by 60 um block
+on sky130hd. The stock OpenROAD flow (`flow/run.sh`, `make flow`) routes it with no
+violation. The clock is constrained at 100 ns, ten times faster than clk_out, and with a
+5% derate the worst setup slack is 55.7 ns and the worst hold slack 0.53 ns over the slow
+(-40 C, 1.40 V) and fast corners (flow bench in the CI run of 2026-12-25). The flow's own LVS step fails as
+installed and is not run.
+
+## Error budget
+
+The frequency error over temperature and supply after the trim at 27 C and 1.8 V is set
+almost wholly by the resistor pair. Its difference current cancels the first-order TC of
+the two poly types, but their TC2 terms leave a curvature of -1.1 to -1.7% at the ends of the
+temperature range. The table takes each block out of the model in turn, with each corner's
+parameters measured by the model bench from block runs (`tclsh scripts/budget.tcl`,
+2026-12-25, model). Each entry is the worst error from the trim point over -40, 27 and 125
+C at 1.4 and 1.98 V.
+
+| Corner | Factory code | All (%) | Resistor pair alone (%) | OTA offset (%) | Dump response of the OTA (%) | Comparator delay (%) |
+|---|---|---|---|---|---|---|
+| tt | 27 | -1.58 | -1.61 | -0.00 | +0.03 | +0.00 |
+| ss | 7 | -1.71 | -1.74 | -0.00 | +0.04 | +0.00 |
+| ff | 61 | -1.67 | -1.68 | -0.01 | +0.03 | +0.00 |
+
+The model holds the offset, the dump response, C_S and the core at the corner's own
+temperature, so their drift over temperature is not in these columns. The comparator delay
+drops out because the loop sets the frequency from the switched capacitor, not from the
+ramp. The other terms come from transistor runs:
+
+| Term | Source | tt | ss | ff |
+|---|---|---|---|---|
+| Trim residual, bound at the factory code (%) | trim bench, 27 C, 1.8 V | 0.43 | 0.45 | 0.41 |
+| Supply, 0.4 V at the steeper slope (%) | supply bench, 0.30, 0.30 and 0.72 %/V | 0.12 | 0.12 | 0.29 |
+| Sampling node leakage against the SC current (%) | cs bench leak_na, 125 C at ff | 0.00 | 0.00 | 0.08 |
+| Model against transistors, same code (%) | model bench agree_pct in the CI run | 0.35 | 0.52 | 0.39 |
+
+| Corner | Pair + residual + supply (%) | Measured worst freq error (%) | Where |
+|---|---|---|---|
+| tt | 2.16 | -1.98 | -40 C, 1.4 V |
+| ss | 2.31 | -2.08 | 125 C, 1.4 V |
+| ff | 2.38 | -1.86 | -40 C, 1.4 V |
+
+The measured worst case (trim bench on the extracted core, CI run of 2026-12-25) lies inside
+the budget at every corner and inside the 3% row. The same terms are why the 1% stretch row
+is missed without the retune. Note that the budget takes the residual as its bound, while a
+given die keeps only its error at its code, and that the transistors drift 0.4 to 0.6% away
+from the model's resistor-only drift at the ends of the temperature range (see the design
+failure note on the retune at the hot fast corner).
+
+## Plots
+
+![Frequency error against temperature](plots/freq_temp.png)
+
+The model's frequency against temperature at each corner's factory code and own supply,
+with the factory trim alone and with the retune (`doc/records/retune_*.csv`, `make
+retune`). The dotted lines are the 1% stretch limit.
+
+![OTA loop gain and phase](plots/ota_loop.png)
+
+The OTA's loop gain as a unity-gain buffer with its real load at the corner with the least
+phase margin, from the ota_pm bench on the extracted core. The dotted line on the phase is
+-125 degrees, the 55 degree margin of the row.
+
+![Start-up](plots/startup.png)
+
+The frequency of each period after a 10 us supply ramp from zero at tt, from the startup
+bench on the extracted core. The dotted lines are the 2% band of the row.
+
+`make plots` reruns both benches into `build/plots/` and redraws the three pictures with
+`scripts/plots.tcl`.
+
+## Drawn core
+
+The k'-generator, the OTA and the resistor array are drawn in Magic by
+`layout/medro_core.tcl` from the kit's own device generators. Each is clean in Magic's and
+KLayout's DRC and matches in netgen LVS, and every bench simulates its extracted netlist
+(capacitance only). The other cells are schematics with estimated wire loads.
+
+| Cell | Area (um2) | Wiring (fF) | Own row at tt, ss, ff |
+|---|---|---|---|
+| medro_bias | 3,778 | 336 | bias_cell_start 6.06, 8.53, 5.50 us (at most 20) |
+| medro_ota | 7,383 | 340 | ota_buffer_pm at least 62.3 deg (at least 55) |
+| medro_rarray | 56,122 | 607 | rarray_vref 0.700 (0.693 to 0.707) |
+
+These figures are from the CI run of 2026-12-25 (SIGNOFF PASS for each cell's own
+configuration, with Magic and KLayout DRC clean and netgen LVS matched).
+
+![Drawn core](medro_core.png)
+
+## Results
+
+Every row of the sign-off configuration at each corner is listed below. The extracted core
+means that the bias, the OTA and the resistor array are simulated from their drawn layout
+(capacitance only), and the other cells from their schematics with estimated wire loads.
+freq, freq_tight, trim_residual and retune take the worst of -40, 27 and 125 C at 1.4 and
+1.98 V, each corner trimmed once at 27 C and 1.8 V. The rows with mismatch samples give the
+worst sample, except trim_range, whose row takes the mean less 3 sigma of 12 samples.
+
+<!-- Generated by scripts/results_table.tcl from the CI run of 2026-12-25 (.ci/run on a clean clone of 0264290, 1783 s). Do not edit. -->
+
+| Row | Limit | Unit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| osc_typ | at least 0.95, at most 1.05 | MHz | 0.9552 |  |  | extracted core |
+| osc_lock | at most 0.2 | % | 0.008269 | 0.01503 | 0.003898 | extracted core |
+| idd | at most 30 | uA | 21.48 |  |  | extracted core |
+| freq | at least -3, at most 3 | % | -1.978 | -2.078 | -1.864 | extracted core |
+| freq_tight | at least -1, at most 1 | % | -1.978 | -2.078 | -1.864 | extracted core |
+| trim_residual | at most 0.5 | % | 0.4297 | 0.454 | 0.4073 | extracted core |
+| trim_range | at least 0 | % | 23.34 | 3.665 | 0.05993 | extracted core |
+| supply_sens | at most 1 | %/V | 0.2899 | 0.3029 | 0.7163 | extracted core |
+| startup | at most 50 | us | 20.98 | 27.51 | 17.07 | extracted core |
+| bias_start | at most 20 | us | 8.689 | 14.59 | 7.328 | extracted core |
+| fll_tau | at most 10 | us | 1.744 | 3.798 | 1.022 | extracted core |
+| ota_pm | at least 55 | deg | 73.28 | 78.56 | 69.08 | extracted core |
+| jitter | at most 0.1 | % | 0.06231 | 0.05399 | 0.08003 | extracted core |
+| model_agree | at most 1 | % | 0.3512 | 0.5218 | 0.3889 | model against extracted core |
+| logic_bench | at most 0 |  | 0 |  |  | logic simulation |
+| logic_reset | at most 0 |  | 0 |  |  | logic simulation |
+| flow_route | at most 0 |  | 0 |  |  | flow |
+| flow_setup | at least 0 | ns | 55.7 |  |  | flow |
+| flow_hold | at least 0 | ns | 0.5321 |  |  | flow |
+| bias_restart | at most 20 | us | 2.674 | 3.74 | 1.05 | extracted core |
+| startup_current | at most 100 | nA | 28.85 | 0.4439 | 67.17 | extracted core |
+| cs_span | at least 1.70 |  | 1.724 | 1.785 | 1.667 | schematic (medro_sc) |
+| cs_step_max | at most 0.9 | % | 0.8951 | 0.9793 | 0.8579 | schematic (medro_sc) |
+| cs_step_min | at least 0.1 | % | 0.8377 | 0.8746 | 0.7642 | schematic (medro_sc) |
+| cs_leak | at most 4 | nA | 0.03387 | 0.02632 | 0.7922 | schematic (medro_sc) |
+| osc_drift | at most 0.005 | % | 1.394e-05 | 5.629e-05 | 7.89e-05 | extracted core |
+| retune | at least -1, at most 1 | % | -0.2629 | 0.731 | 1.083 | extracted core |
+
+Each figure is the worst of the row's points and samples at that corner, from the CI run of 2026-12-25 (.ci/run on a clean clone of 0264290, 1783 s).
+
+## Limitations
+
+The following rows are not met. `signoff/pending` lists them with their reasons.
+
+| Row | Limit | Best figure | Reason |
+|---|---|---|---|
+| freq_tight (stretch) | within 1% | -2.08% at ss, 125 C, 1.4 V | the resistor pair's TC2 curvature, without the retune |
+| retune | within 1% | +1.08% at ff, 125 C, 1.4 V | one table for every corner, and a model that holds the non-resistor blocks at one temperature |
+| cs_span | at least 1.70 | 1.667 at ff | the kit's cap corners move the small trim units more than the fixed plate; out of reach after three attempts |
+| cs_step_max | at most 0.9% | 0.979% at ss | the same, out of reach after three attempts |
+

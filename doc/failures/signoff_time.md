@@ -162,3 +162,9 @@ integrator to run 3 mV away, and the loop is slow at this point. Starting the ra
 vdd instead of 0.525 vdd turned the kick to -1.3 mV there but to -3.4 mV at tt, 27 C and 1.8
 V (from +1.4 mV), so a start near 0.56 vdd might cut it to a third at both. It is not taken,
 because it was not run at every point.
+
+## Result
+The CI run of 2026-12-25 on a clean clone (8 cores) took 1783 s in all: 1248 s for the
+oscillator's spec check, which now also holds the model bench, and 516 s for its three
+faults, with the three drawn cells' configurations and the tests in the rest. That is
+within the 30 minute aim, with no row dropped.

@@ -164,7 +164,7 @@ V (from +1.4 mV), so a start near 0.56 vdd might cut it to a third at both. It i
 because it was not run at every point.
 
 ## Result
-The CI run of 2026-12-25 on a clean clone (8 cores) took 1783 s in all: 1248 s for the
-oscillator's spec check, which now also holds the model bench, and 516 s for its three
-faults, with the three drawn cells' configurations and the tests in the rest. That is
-within the 30 minute aim, with no row dropped.
+The CI run of 2026-12-25 on a clean clone (8 cores) took 1783 s from setup to the last
+configuration. signoff reported 1248 s for the oscillator's spec check, which now also holds
+the model bench, and 516 s for its three faults. That is within the 30 minute aim, with no
+row dropped.

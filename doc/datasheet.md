@@ -41,7 +41,7 @@ The oscillator is the SPICE subcircuit `medro_osc` in `spice/medro_osc.spice`. I
 ## Trimming
 
 Measure clk_out at 27 C and 1.8 V and choose the code nearest 1.00 MHz. Code 100000 locks
-near 0.955 MHz at typical, and each code step moves the frequency by 0.76 to 0.90%, so a
+near 0.955 MHz at typical, and each code step moves the frequency by 0.76 to 0.98%, so a
 search from code 100000 needs two or three measurements. The code is monotonic by design.
 Codes 0 and 63 give about 1.25 and 0.73 MHz at typical, which covers the process corners
 and three sigma of mismatch at 27 C and 1.8 V.
@@ -85,6 +85,23 @@ violation. The clock is constrained at 100 ns, ten times faster than clk_out, an
 5% derate the worst setup slack is 55.7 ns and the worst hold slack 0.53 ns over the slow
 (-40 C, 1.40 V) and fast corners (flow bench in the CI run of 2026-12-25). The flow's own LVS step fails as
 installed and is not run.
+
+## Temperature retune
+
+With retune_en high and the radio's temperature code in bin n (the nearest of -40 + 11 n C),
+the table below is added to the factory code. It was generated from the model's frequency
+against temperature at tt, ss and ff (`doc/retune.md`).
+
+| Temperature code | 0 | 1 | 2 | 3 | 4 to 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Temperature (C) | -40 | -29 | -18 | -7 | 4 to 70 | 81 | 92 | 103 | 114 | 125 |
+| Correction (codes) | -2 | -1 | -1 | -1 | 0 | -1 | -1 | -1 | -1 | -2 |
+
+In the model the retune holds every corner within 1% from -40 to 125 C at 1.4, 1.8 and
+1.98 V, against up to -2.08% with the factory code alone. On transistors, at -40 and 125 C
+and 1.4 and 1.98 V, the retuned codes give -0.26 to +0.84%, except +1.08% at ff, 125 C and
+1.4 V (trim bench in the CI run of 2026-12-25), where one table for all corners leaves the
+fast corner one step too far.
 
 ## Error budget
 

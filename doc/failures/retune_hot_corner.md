@@ -19,7 +19,9 @@ temperature is missing. Against the transistors the model's drift from 27 C is o
 to 0.6% at the hot and cold ends.
 
 ## Fix
-Not fixed. The row stays on the pending list with its figure. A table indexed by the
+Not fixed. One step less at 125 C was tried on transistors and moved the miss to ss
+(-1.19% at 1.4 V), as the spread predicts (doc/attempts/retune_2.md). The row stays on the
+pending list with its best figure. A table indexed by the
 temperature code and by the factory code's segment (which tells the fast corner from the
 slow one) would remove the spread, and a model bench that measures the OTA and C_S at the
 trim point as well as at the corner would predict it.

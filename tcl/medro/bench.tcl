@@ -561,6 +561,37 @@ proc ::medro::bench::retune_code {table code temp} {
     expr {min(max($retuned, 0), 63)}
 }
 
+# Deck lines of the C_S measurement: every phase switch held off and each sampling node
+# driven from a probe of its own, then, code by code in one session, the leakage at vx and
+# the capacitance at vx, midway to vdd and at vdd
+proc ::medro::bench::cs_lines {vdd vx} {
+    set levels [list vx $vx mid [expr {0.5 * ($vx + $vdd)}] vdd $vdd]
+    set lines [list "vsupply vdd 0 $vdd" "vvx vx 0 $vx" "vvctrl vctrl 0 0.8" \
+        "vphi1 phi1 0 0" "vphi1b phi1b 0 $vdd" "vphi2 phi2 0 0" "vphi2b phi2b 0 $vdd"]
+    foreach bit {5 4 3 2 1 0} {
+        lappend lines "vtrim$bit trim$bit 0 0"
+    }
+    lappend lines "xsc vdd 0 vx vctrl phi1 phi1b phi2 phi2b trim5 trim4 trim3 trim2 trim1 trim0 medro_sc" \
+        "vprobea xsc.topa 0 dc $vx ac 1" "vprobeb xsc.topb 0 dc $vx ac 1" \
+        .control "set num_threads=1"
+    for {set code 0} {$code < 64} {incr code} {
+        foreach bit {5 4 3 2 1 0} {
+            lappend lines "alter @vtrim$bit\[dc\] = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines "alter @vprobea\[dc\] = $vx" "alter @vprobeb\[dc\] = $vx" op \
+            "let leaka = i(vprobea)" "let leakb = i(vprobeb)" "echo \"leak $code \$&leaka \$&leakb\"" \
+            "destroy all"
+        foreach {level value} $levels {
+            lappend lines "alter @vprobea\[dc\] = $value" "alter @vprobeb\[dc\] = $value" \
+                "ac lin 1 10k 10k" \
+                "let capa = -imag(i(vprobea)) / (2 * pi * 1e4)" \
+                "let capb = -imag(i(vprobeb)) / (2 * pi * 1e4)" \
+                "echo \"cs $code $level \$&capa \$&capb\"" "destroy all"
+        }
+    }
+    lappend lines .endc
+}
+
 # Read the C_S bench's log: a leakage line and three capacitance lines for each code, each
 # with one value a half. Returns the capacitance by Simpson's rule and the leakage, a list
 # for each half in code order.

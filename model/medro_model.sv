@@ -16,9 +16,18 @@ module medro_model (
     // Longest step of the loop's integration, s
     localparam real time_step = 50.0e-9;
 
+    // Parameters of the whole part, then those of the blocks, which a file can give at
+    // up to four temperatures
     localparam int count = 18;
+    localparam int global_count = 10;
+    localparam int sets_max = 4;
     string names[count];
     real values[count];
+    int sets;
+    real set_temp[sets_max];
+    real set_value[sets_max][count];
+    real set_cs[sets_max][64];
+    real blocks_temp;
 
     // Parameters in SI units, the temperatures in C
     real tnom;
@@ -83,7 +92,9 @@ module medro_model (
         end
     endtask
 
-    // Read "name value" lines and 64 "cs CODE FARAD" lines; # starts a comment
+    // Read "name value" lines and 64 "cs CODE FARAD" lines; # starts a comment. A line
+    // "temp T" starts the block parameters and C_S measured at T C. A file without one
+    // holds a single set, used at every temperature.
     task automatic load(input string path);
         int file;
         int code;
@@ -94,14 +105,19 @@ module medro_model (
         string second;
         real value;
         int slot;
-        bit seen[64];
-        bit found[count];
+        int current;
+        bit seen[sets_max][64];
+        bit found[sets_max][count];
 
         names = '{"tnom", "rh_r0", "rh_tc1", "rh_tc2", "rh_head", "rg_r0", "rg_tc1", "rg_tc2",
-                  "rg_head", "vos", "cint", "kick_gain", "kick_tau", "tail_gain", "tail_tau",
+                  "rg_head", "cint", "vos", "kick_gain", "kick_tau", "tail_gain", "tail_tau",
                   "core_gain", "core_zero", "core_delay"};
-        for (code = 0; code < 64; code++) seen[code] = 0;
-        for (slot = 0; slot < count; slot++) found[slot] = 0;
+        for (int k = 0; k < sets_max; k++) begin
+            for (code = 0; code < 64; code++) seen[k][code] = 0;
+            for (slot = 0; slot < count; slot++) found[k][slot] = 0;
+        end
+        sets = 0;
+        current = 0;
 
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "medro_model: cannot open parameter file %s", path);
@@ -117,28 +133,62 @@ module medro_model (
             first = words[1];
             second = words[2];
 
-            if (name == "cs") begin
+            if (name == "temp") begin
+                if (fields != 2 || $sscanf(first, "%g", value) != 1)
+                    $fatal(1, "medro_model: garbled line in %s: %s", path, line);
+                if (sets == sets_max)
+                    $fatal(1, "medro_model: more than %0d temperatures in %s", sets_max, path);
+                if (sets > 0 && value <= set_temp[sets - 1])
+                    $fatal(1, "medro_model: temperatures out of order in %s: %s", path, line);
+                for (slot = global_count; slot < count; slot++)
+                    if (found[0][slot] && sets == 0)
+                        $fatal(1, "medro_model: %s comes before the first temp line in %s",
+                            names[slot], path);
+                for (code = 0; code < 64; code++)
+                    if (seen[0][code] && sets == 0)
+                        $fatal(1, "medro_model: cs comes before the first temp line in %s", path);
+                current = sets;
+                set_temp[current] = value;
+                sets++;
+            end else if (name == "cs") begin
                 if (fields != 3 || $sscanf(first, "%d", code) != 1 || $sscanf(second, "%g", value) != 1)
                     $fatal(1, "medro_model: garbled line in %s: %s", path, line);
                 if (code < 0 || code > 63)
                     $fatal(1, "medro_model: trim code %0d out of range in %s", code, path);
-                c_s[code] = value;
-                seen[code] = 1;
+                set_cs[current][code] = value;
+                seen[current][code] = 1;
             end else begin
                 slot = index(name);
                 if (slot < 0) $fatal(1, "medro_model: unknown parameter %s in %s", name, path);
                 if (fields != 2 || $sscanf(first, "%g", value) != 1)
                     $fatal(1, "medro_model: garbled line in %s: %s", path, line);
-                values[slot] = value;
-                found[slot] = 1;
+                if (slot < global_count) begin
+                    if (sets > 0)
+                        $fatal(1, "medro_model: %s comes after a temp line in %s", name, path);
+                    values[slot] = value;
+                end else begin
+                    set_value[current][slot] = value;
+                end
+                found[current][slot] = 1;
             end
         end
         $fclose(file);
+        if (sets == 0) begin
+            sets = 1;
+            set_temp[0] = 0.0;
+        end
 
-        for (slot = 0; slot < count; slot++)
-            if (!found[slot]) $fatal(1, "medro_model: parameter %s missing from %s", names[slot], path);
-        for (code = 0; code < 64; code++)
-            if (!seen[code]) $fatal(1, "medro_model: cs of code %0d missing from %s", code, path);
+        for (slot = 0; slot < global_count; slot++)
+            if (!found[0][slot]) $fatal(1, "medro_model: parameter %s missing from %s", names[slot], path);
+        for (int k = 0; k < sets; k++) begin
+            for (slot = global_count; slot < count; slot++)
+                if (!found[k][slot])
+                    $fatal(1, "medro_model: parameter %s missing from set %0d of %s", names[slot],
+                        k, path);
+            for (code = 0; code < 64; code++)
+                if (!seen[k][code])
+                    $fatal(1, "medro_model: cs of code %0d missing from set %0d of %s", code, k, path);
+        end
 
         tnom = values[0];
         rh_r0 = values[1];
@@ -149,8 +199,37 @@ module medro_model (
         rg_tc1 = values[6];
         rg_tc2 = values[7];
         rg_head = values[8];
-        vos = values[9];
-        cint = values[10];
+        cint = values[9];
+        blocks_temp = -1.0e9;
+        blocks_at(temp_c);
+    endtask
+
+    // Set the block parameters and C_S at a temperature, straight between the measured
+    // temperatures and held beyond the ends
+    task automatic blocks_at(input real temperature);
+        int low;
+        real weight;
+
+        low = 0;
+        weight = 0.0;
+        if (sets > 1) begin
+            if (temperature >= set_temp[sets - 1]) begin
+                low = sets - 2;
+                weight = 1.0;
+            end else if (temperature > set_temp[0]) begin
+                while (temperature > set_temp[low + 1]) low++;
+                weight = (temperature - set_temp[low]) / (set_temp[low + 1] - set_temp[low]);
+            end
+        end
+
+        for (int slot = global_count; slot < count; slot++)
+            values[slot] = sets > 1 ? (1.0 - weight) * set_value[low][slot] + weight * set_value[low + 1][slot]
+                                    : set_value[0][slot];
+        for (int code = 0; code < 64; code++)
+            c_s[code] = sets > 1 ? (1.0 - weight) * set_cs[low][code] + weight * set_cs[low + 1][code]
+                                 : set_cs[0][code];
+
+        vos = values[10];
         kick_gain = values[11];
         kick_tau = values[12];
         tail_gain = values[13];
@@ -158,10 +237,12 @@ module medro_model (
         core_gain = values[15];
         core_zero = values[16];
         core_delay = values[17];
+        blocks_temp = temperature;
     endtask
 
     // Lock equation terms: the resistor currents with vx at a vdd + V_os
     task automatic balance();
+        if (temp_c != blocks_temp) blocks_at(temp_c);
         vref = a * vdd + vos;
         i_h = vref / resistance(rh_r0, rh_tc1, rh_tc2, rh_head, temp_c);
         i_g = (vdd - vref) / resistance(rg_r0, rg_tc1, rg_tc2, rg_head, temp_c);

@@ -15,7 +15,8 @@ set points {-40 1.4 -40 1.98 27 1.4 27 1.98 125 1.4 125 1.98}
 proc worst_drift {command text edits code} {
     global work points
     foreach {name value} $edits {
-        if {![regsub -line "^$name\\s+\\S+" $text "$name $value" text]} {
+        # Replace the parameter in every temperature's set
+        if {![regsub -all -line "^$name\\s+\\S+" $text "$name $value" text]} {
             error "budget: no parameter $name"
         }
     }

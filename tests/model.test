@@ -339,6 +339,64 @@ test equation-2 {the lock equation at 77 C with the heads} -body {
     medro::model::lock_frequency [medro::model::read_params $plain] 10 77 1.8
 } -match relative -result [list $byHand77 1e-9]
 
+# Block parameters at two temperatures: C_S as in the plain file at -40 C and 10% larger
+# at 125 C, so at 27 C it lies 67/165 of the way between
+set base [medro::model::read_params $plain]
+proc scaled {capacitances factor} {
+    lmap value $capacitances {expr {$value * $factor}}
+}
+set twoSets [medro::model::write_sets [file join $scratch sets.txt] [dict get $base parameters] [list \
+    [dict create temp -40 parameters [dict get $base parameters] capacitances [dict get $base capacitances]] \
+    [dict create temp 125 parameters [dict get $base parameters] \
+        capacitances [scaled [dict get $base capacitances] 1.1]]] {{two temperatures}}]
+set weight27 [expr {67.0 / 165.0}]
+set weight77 [expr {117.0 / 165.0}]
+
+test sets-1 {the top level holds C_S at tnom, between the two temperatures} -body {
+    lindex [dict get [medro::model::read_params $twoSets] capacitances] 10
+} -match relative -result [list [expr {2.3e-12 * (1.0 + 0.1 * $weight27)}] 1e-9]
+
+test sets-2 {the lock equation takes C_S at its temperature, held beyond the ends} -body {
+    set params [medro::model::read_params $twoSets]
+    list [medro::model::lock_frequency $params 10 77 1.8] [medro::model::lock_frequency $params 10 150 1.8] \
+        [medro::model::lock_frequency $params 10 -60 1.8]
+} -match relative -result [list [list [expr {$byHand77 / (1.0 + 0.1 * $weight77)}] \
+    [expr {(1.26 / (300e3 * (1.0 + 5e-4 * 123 + 1e-6 * 123 * 123) + 10e3) - 0.54 / (200e3 * (1.0 + 9e-4 * 123)))
+        / (1.1 * 2.3e-12 * 0.54)}] \
+    [expr {(1.26 / (300e3 * (1.0 - 5e-4 * 87 + 1e-6 * 87 * 87) + 10e3) - 0.54 / (200e3 * (1.0 - 9e-4 * 87)))
+        / (2.3e-12 * 0.54)}]] 1e-9]
+
+test sets-3 {a file is written back with its sets unchanged} -body {
+    set params [medro::model::read_params $twoSets]
+    set copy [medro::model::read_params [medro::model::write_sets [file join $scratch sets_copy.txt] \
+        [dict get $params parameters] [dict get $params sets] {copy}]]
+    expr {[dict get $copy sets] eq [dict get $params sets]}
+} -result 1
+
+test sets-4 {temperatures out of order fail} -body {
+    set text [string map {"temp        125" "temp        -50"} [read [open $twoSets]]]
+    medro::model::read_params [write_file [file join $scratch disorder.txt] $text]
+} -returnCodes error -match glob -result {*temperatures out of order*}
+
+test sets-5 {a parameter of the whole part after a temp line fails} -body {
+    medro::model::read_params [write_file [file join $scratch late.txt] "[read [open $twoSets]]\ncint 20e-12\n"]
+} -returnCodes error -match glob -result {*cint after a temp line*}
+
+test sets-6 {block parameters before the first temp line fail} -body {
+    set text [string map {"temp        -40" "vos 0\ntemp        -40"} [read [open $twoSets]]]
+    medro::model::read_params [write_file [file join $scratch early.txt] $text]
+} -returnCodes error -match glob -result {*block parameters before the first temp line*}
+
+test sets-7 {a set short of a parameter fails with its temperature} -body {
+    set text [regsub {(temp +125\n(?:.*\n)*?)core_gain[^\n]*\n} [read [open $twoSets]] {\1}]
+    medro::model::read_params [write_file [file join $scratch short.txt] $text]
+} -returnCodes error -match glob -result {*no parameter core_gain at 125 C*}
+
+test sets-8 {one temperature is not a set file} -body {
+    medro::model::write_sets [file join $scratch one.txt] [dict get $base parameters] \
+        [lrange [dict get [medro::model::read_params $twoSets] sets] 0 0] {one}
+} -returnCodes error -match glob -result {*need 2 to 4 temperatures, got 1*}
+
 # The model in Icarus
 
 set icarus [medro::model::build [file join $scratch icarus] icarus]
@@ -401,6 +459,20 @@ test model-9 {a missing code stops the model} -body {
     set text [regsub -line {^cs 63 .*$} [read [open $plain]] ""]
     medro::model::settle $icarus [write_file [file join $scratch no_63.txt] $text] 10 27 1.8
 } -returnCodes error -match glob -result {*cs of code 63 missing*}
+
+test model-10 {with two sets the model settles on the lock equation between them} -body {
+    dict get [medro::model::settle $icarus $twoSets 10 77 1.8] freq_hz
+} -match relative -result [list [expr {$byHand77 / (1.0 + 0.1 * $weight77)}] 1e-5]
+
+test model-11 {temperatures out of order stop the model} -body {
+    set text [string map {"temp        125" "temp        -50"} [read [open $twoSets]]]
+    medro::model::settle $icarus [write_file [file join $scratch disorder.txt] $text] 10 27 1.8
+} -returnCodes error -match glob -result {*temperatures out of order*}
+
+test model-12 {a set short of a code stops the model} -body {
+    set text [regsub {(temp +125\n(?:.*\n)*?)cs 63[^\n]*\n?} [read [open $twoSets]] {\1}]
+    medro::model::settle $icarus [write_file [file join $scratch short_cs.txt] $text] 10 27 1.8
+} -returnCodes error -match glob -result {*cs of code 63 missing from set 1*}
 
 file delete -force $scratch
 cleanupTests

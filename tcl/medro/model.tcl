@@ -13,9 +13,14 @@ namespace eval ::medro::model {
     # Reference temperature of the resistor fits, C
     variable tnom 27.0
 
-    # Names the model reads, in the order they are written
-    variable names {tnom rh_r0 rh_tc1 rh_tc2 rh_head rg_r0 rg_tc1 rg_tc2 rg_head vos cint
-        kick_gain kick_tau tail_gain tail_tau core_gain core_zero core_delay}
+    # Names the model reads, in the order they are written: those of the whole part, then
+    # those of the blocks, which a file can give at several temperatures
+    variable globalNames {tnom rh_r0 rh_tc1 rh_tc2 rh_head rg_r0 rg_tc1 rg_tc2 rg_head cint}
+    variable blockNames {vos kick_gain kick_tau tail_gain tail_tau core_gain core_zero core_delay}
+    variable names [concat $globalNames $blockNames]
+
+    # Most temperatures a parameter file can hold
+    variable setsMax 4
 
     # Largest difference allowed between the two simulators' settled frequencies, in percent
     variable simulatorTolerance 1e-4
@@ -363,20 +368,72 @@ proc ::medro::model::write_params {path parameters capacitances comments} {
         }
         lappend lines [format "%-11s %.9g" $name [number [dict get $parameters $name] write_params]]
     }
+    lappend lines {*}[cs_lines $capacitances]
+    write_lines $path $lines
+}
+
+# Write a file with the block parameters and C_S at several temperatures. Each set is a
+# dict of temp, parameters and capacitances, as read_params returns them.
+proc ::medro::model::write_sets {path parameters sets comments} {
+    variable globalNames
+    variable blockNames
+    variable setsMax
+    if {[llength $sets] < 2 || [llength $sets] > $setsMax} {
+        error "write_sets: need 2 to $setsMax temperatures, got [llength $sets]"
+    }
+    set lines [lmap comment $comments {string cat "# " $comment}]
+    foreach name $globalNames {
+        if {![dict exists $parameters $name]} {
+            error "write_sets: no parameter $name"
+        }
+        lappend lines [format "%-11s %.9g" $name [number [dict get $parameters $name] write_sets]]
+    }
+    set last {}
+    foreach set $sets {
+        set temp [number [dict get $set temp] write_sets]
+        if {$last ne {} && $temp <= $last} {
+            error "write_sets: temperatures out of order at $temp C"
+        }
+        set last $temp
+        lappend lines "" [format "temp        %g" $temp]
+        foreach name $blockNames {
+            if {![dict exists $set parameters $name]} {
+                error "write_sets: no parameter $name at $temp C"
+            }
+            lappend lines [format "%-11s %.9g" $name [number [dict get $set parameters $name] write_sets]]
+        }
+        if {[llength [dict get $set capacitances]] != 64} {
+            error "write_sets: need C_S at 64 codes at $temp C"
+        }
+        lappend lines {*}[cs_lines [dict get $set capacitances]]
+    }
+    write_lines $path $lines
+}
+
+proc ::medro::model::cs_lines {capacitances} {
+    set lines {}
     set code 0
     foreach capacitance $capacitances {
         lappend lines [format "cs %2d %.9g" $code [number $capacitance write_params]]
         incr code
     }
+    return $lines
+}
+
+proc ::medro::model::write_lines {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     return $path
 }
 
-# Read a parameter file back: a dict of the named parameters and a list of C_S by code
+# Read a parameter file back: a dict of parameters, C_S by code and the sets of block
+# parameters by temperature. A file with no temp line has one set, whose temp is empty.
+# The parameters and C_S at the top level are those at tnom.
 proc ::medro::model::read_params {path} {
-    variable names
+    variable globalNames
+    variable blockNames
+    variable setsMax
     if {![file isfile $path]} {
         error "read_params: $path: no such file"
     }
@@ -384,40 +441,110 @@ proc ::medro::model::read_params {path} {
     set text [read $channel]
     close $channel
     set parameters [dict create]
-    set capacitances [lrepeat 64 {}]
+    set sets {}
+    set set [dict create temp {} parameters {} capacitances [lrepeat 64 {}]]
+    set started 0
     foreach line [split $text \n] {
         set line [regsub {#.*} $line ""]
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} {
             continue
         }
-        if {[lindex $words 0] eq "cs"} {
+        set name [lindex $words 0]
+        if {$name eq "temp" && [llength $words] == 2} {
+            set temp [number [lindex $words 1] read_params]
+            if {$started} {
+                lappend sets $set
+                if {$temp <= [dict get $set temp]} {
+                    error "read_params: $path: temperatures out of order at \"$line\""
+                }
+            } elseif {[dict size [dict get $set parameters]] > 0 || [lsearch -not [dict get $set capacitances] {}] >= 0} {
+                error "read_params: $path: block parameters before the first temp line"
+            }
+            set started 1
+            set set [dict create temp $temp parameters {} capacitances [lrepeat 64 {}]]
+        } elseif {$name eq "cs"} {
             lassign $words - code value
             if {[llength $words] != 3 || ![string is integer -strict $code] || $code < 0 || $code > 63} {
                 error "read_params: $path: garbled line \"$line\""
             }
-            lset capacitances $code [number $value read_params]
-        } elseif {[lindex $words 0] in $names && [llength $words] == 2} {
-            dict set parameters [lindex $words 0] [number [lindex $words 1] read_params]
+            dict set set capacitances [lreplace [dict get $set capacitances] $code $code \
+                [number $value read_params]]
+        } elseif {$name in $globalNames && [llength $words] == 2} {
+            if {$started} {
+                error "read_params: $path: $name after a temp line"
+            }
+            dict set parameters $name [number [lindex $words 1] read_params]
+        } elseif {$name in $blockNames && [llength $words] == 2} {
+            dict set set parameters $name [number [lindex $words 1] read_params]
         } else {
             error "read_params: $path: garbled line \"$line\""
         }
     }
-    foreach name $names {
+    lappend sets $set
+    if {[llength $sets] > $setsMax} {
+        error "read_params: $path: more than $setsMax temperatures"
+    }
+    foreach name $globalNames {
         if {![dict exists $parameters $name]} {
             error "read_params: $path: no parameter $name"
         }
     }
-    if {"" in $capacitances} {
-        error "read_params: $path: C_S missing at code [lsearch $capacitances {}]"
+    foreach set $sets {
+        set where [expr {[dict get $set temp] eq {} ? {} : " at [dict get $set temp] C"}]
+        foreach name $blockNames {
+            if {![dict exists $set parameters $name]} {
+                error "read_params: $path: no parameter $name$where"
+            }
+        }
+        if {"" in [dict get $set capacitances]} {
+            error "read_params: $path: C_S missing at code [lsearch [dict get $set capacitances] {}]$where"
+        }
     }
+    set params [dict create parameters $parameters sets $sets]
+    set nominal [blocks_at $params [dict get $parameters tnom]]
+    dict set params parameters [dict merge $parameters [dict get $nominal parameters]]
+    dict set params capacitances [dict get $nominal capacitances]
+    return $params
+}
+
+# Block parameters and C_S at a temperature, straight between the measured temperatures
+# and held beyond the ends, as the model takes them
+proc ::medro::model::blocks_at {params temp} {
+    set sets [dict get $params sets]
+    set low [lindex $sets 0]
+    set high $low
+    set weight 0.0
+    if {[llength $sets] > 1} {
+        if {$temp >= [dict get [lindex $sets end] temp]} {
+            set low [lindex $sets end-1]
+            set high [lindex $sets end]
+            set weight 1.0
+        } elseif {$temp > [dict get $low temp]} {
+            set index 0
+            while {$temp > [dict get [lindex $sets [expr {$index + 1}]] temp]} {
+                incr index
+            }
+            set low [lindex $sets $index]
+            set high [lindex $sets [expr {$index + 1}]]
+            set weight [expr {($temp - [dict get $low temp]) / double([dict get $high temp] - [dict get $low temp])}]
+        }
+    }
+    set parameters [dict create]
+    dict for {name value} [dict get $low parameters] {
+        dict set parameters $name [expr {(1.0 - $weight) * $value + $weight * [dict get $high parameters $name]}]
+    }
+    set capacitances [lmap first [dict get $low capacitances] second [dict get $high capacitances] {
+        expr {(1.0 - $weight) * $first + $weight * $second}
+    }]
     dict create parameters $parameters capacitances $capacitances
 }
 
 # Settled frequency from the lock equation, the model's vx at a vdd + vos
 proc ::medro::model::lock_frequency {params code temp vdd} {
     variable ratio
-    set values [dict get $params parameters]
+    set blocks [blocks_at $params $temp]
+    set values [dict merge [dict get $params parameters] [dict get $blocks parameters]]
     dict with values {
         set vx [expr {$ratio * $vdd + $vos}]
         set dt [expr {$temp - $tnom}]
@@ -425,7 +552,7 @@ proc ::medro::model::lock_frequency {params code temp vdd} {
         set rg [expr {$rg_r0 * (1.0 + $rg_tc1 * $dt + $rg_tc2 * $dt * $dt) + $rg_head}]
     }
     set current [expr {$vx / $rh - ($vdd - $vx) / $rg}]
-    expr {$current / ([lindex [dict get $params capacitances] $code] * ($vdd - $vx))}
+    expr {$current / ([lindex [dict get $blocks capacitances] $code] * ($vdd - $vx))}
 }
 
 # Read the model testbench's result lines of one kind into a list of dicts

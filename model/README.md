@@ -3,7 +3,8 @@
 `medro_model.sv` is a real-number SystemVerilog model of the locked oscillator. It runs in
 Icarus Verilog (`iverilog -g2012`) and in Verilator 5 (`--binary --timing`), and both give
 the same settled frequency. Its parameters come from block simulations at one corner, so a
-parameter file belongs to the corner that it was measured at.
+parameter file belongs to the corner that it was measured at. The resistors are fitted over
+temperature, and the other blocks are measured at one temperature or at several.
 
 ## Operation
 
@@ -51,6 +52,13 @@ Each line holds a name and a value in SI units, and `#` starts a comment. The mo
 with `$fatal` if the file is missing, if a name is unknown, if a line is garbled, or if any
 parameter or code is missing.
 
+The parameters of the whole part (tnom, the resistor fits and cint) come first. The block
+parameters (vos, the kick and tail, the core) and the cs lines either follow once, and then
+hold at every temperature, or follow each of two to four lines `temp T`, in rising order,
+for the blocks measured at T C. Between two such temperatures the model takes every block
+parameter and C_S on a straight line, and beyond the ends it holds the end values. The model
+bench writes a file of one temperature, and `make records` one of three.
+
 | Name | Unit | Meaning | Source in the model bench |
 |---|---|---|---|
 | tnom | C | reference temperature of the resistor fits | 27 |
@@ -66,7 +74,7 @@ parameter or code is missing.
 | cs CODE | F | C_S of both halves at each of the 64 codes | the C_S bench's measurement |
 
 `params/tt.txt`, `ss.txt` and `ff.txt` are written by `make records` from the model bench
-at each corner.
+at each corner at -40, 27 and 125 C, each run at the corner's own supply.
 
 ## Running it
 

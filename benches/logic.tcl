@@ -104,7 +104,7 @@ proc ::medro::logic::main {} {
             [::medro::retune::simulate $sweep $work $corner $points]]
 
         # Run the testbench at the corner's factory code and supply
-        puts "logic: testbench at $corner, factory code $factory, $vdd V"
+        puts "logic: testbench at $corner, factory code $factory (group [expr {$factory >> 4}]), $vdd V"
         flush stdout
         set output [run vvp -n $image +medro_params=[file join $root model params $corner.txt] \
             +factory=$factory +vdd=$vdd +retune=[file join $root model retune.txt]]
@@ -118,6 +118,13 @@ proc ::medro::logic::main {} {
         }
         if {[llength [lsearch -all $lines {sweep *}]] != 32} {
             error "the testbench at $corner did not finish its sweep"
+        }
+        set boundaries [lsearch -all -inline $lines {boundary *}]
+        if {[llength $boundaries] != 3} {
+            error "the testbench at $corner did not finish its group boundaries"
+        }
+        foreach line $boundaries {
+            puts "logic: $line"
         }
         set result [counts $output failures]
         puts "logic: $corner, [dict get $result failures] failures"

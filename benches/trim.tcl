@@ -22,7 +22,8 @@ set retuned $code
 set retuneError $error
 if {$temp != $medro::bench::trimTemp} {
     set retuned [medro::bench::retune_code $table $code $temp]
-    puts "  temperature code [medro::bench::temperature_code $temp]: code $code retuned to $retuned"
+    puts "  temperature code [medro::bench::temperature_code $temp], group\
+        [medro::bench::retune_group $code]: code $code retuned to $retuned"
     if {$retuned != $code} {
         set zero [dict get [medro::bench::lock_point] zero]
         set frequency [expr {[dict get $point f_mhz] * ($zero + [medro::bench::position $code]) \

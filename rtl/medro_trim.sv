@@ -3,8 +3,9 @@
 `include "medro_retune_table.svh"
 
 module medro_trim #(
-    // Sixteen signed six-bit corrections, entry n in bits 6n+5 to 6n
-    parameter logic [95:0] CORRECTIONS = `MEDRO_RETUNE_CORRECTIONS
+    // Signed six-bit corrections for four groups of the factory code by sixteen temperature
+    // codes, entry (g, n) in bits 6(16g+n)+5 to 6(16g+n)
+    parameter logic [383:0] CORRECTIONS = `MEDRO_RETUNE_CORRECTIONS
 ) (
     input  logic       clk_out,
     input  logic       rst_n,
@@ -18,14 +19,17 @@ module medro_trim #(
     logic       reset_n;
     logic [3:0] temp_meta, temp_sync, temp_last;
     logic [1:0] enable_sync;
+    logic [5:0] entry;
     logic [5:0] trim_q;
     logic       running;
     logic signed [5:0] correction;
     logic signed [7:0] target;
     logic [5:0] clamped;
 
-    // Look up the bin and add it to the factory code, never to the last output
-    assign correction = CORRECTIONS[6 * temp_last +: 6];
+    // Look up the bin in the factory code's group and add it to the factory code, never to
+    // the last output
+    assign entry = {factory_code[5:4], temp_last};
+    assign correction = CORRECTIONS[6 * entry +: 6];
     assign target = $signed({2'b00, factory_code}) + {{2{correction[5]}}, correction};
     assign clamped = target < 0 ? 6'd0 : target > 63 ? 6'd63 : target[5:0];
 

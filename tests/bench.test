@@ -425,10 +425,11 @@ test window-2 {a record shorter than the window fails} -body {
 
 set retune [file join $cases retune.txt]
 
-test retune-1 {the table's corrections by temperature code} -body {
+test retune-1 {the table's corrections by group and temperature code} -body {
     set table [medro::bench::retune_table $retune]
-    list [dict keys $table] [dict values $table]
-} -result {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {-3 -3 -2 -2 -1 0 0 0 1 1 2 2 3 3 4 4}}
+    list [dict keys $table] [dict keys [dict get $table 2]] \
+        [dict values [dict get $table 1]] [dict values [dict get $table 3]]
+} -result {{0 1 2 3} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {-3 -3 -2 -2 -1 0 0 0 1 1 2 2 3 3 4 4} {-1 -1 0 0 1 2 2 2 3 3 4 4 5 5 6 6}}
 
 test retune-2 {the nearest temperature code, each code standing for -40 + 11 n C} -body {
     lmap temp {-40 -34.6 -34.4 26 27 31.4 31.6 114 125} {medro::bench::temperature_code $temp}
@@ -455,34 +456,67 @@ test retune-6 {a missing table fails} -body {
 
 test retune-7 {a garbled line fails with its number} -body {
     medro::bench::retune_table [file join $cases retune_garbled.txt]
-} -returnCodes error -match glob -result {bench: retune table *retune_garbled.txt line 12: "9 59 +1 x" is not "temp_code temp_c correction"}
+} -returnCodes error -match glob -result {bench: retune table *retune_garbled.txt line 28: "1 9 59 +1 x" is not "group temp_code temp_c correction"}
+
+test retune-7b {a line of the old format without its group fails} -body {
+    set path [write_file [file join $scratch old.txt] \
+        [string map {"\n1 8 48 1\n" "\n8 48 1\n"} [read_file $retune]]]
+    medro::bench::retune_table $path
+} -returnCodes error -result "bench: retune table [file join $scratch old.txt] line 27: \"8 48 1\" is not \"group temp_code temp_c correction\""
 
 test retune-8 {a fractional correction fails} -body {
     set path [write_file [file join $scratch fraction.txt] \
-        [string map {"\n8 48 1\n" "\n8 48 0.5\n"} [read_file $retune]]]
+        [string map {"\n1 8 48 1\n" "\n1 8 48 0.5\n"} [read_file $retune]]]
     medro::bench::retune_table $path
-} -returnCodes error -result "bench: retune table [file join $scratch fraction.txt] line 11: \"8 48 0.5\" is not \"temp_code temp_c correction\""
+} -returnCodes error -result "bench: retune table [file join $scratch fraction.txt] line 27: \"1 8 48 0.5\" is not \"group temp_code temp_c correction\""
 
-test retune-8b {codes and corrections with leading zeros read as decimal} -body {
+test retune-8b {groups, codes and corrections with leading zeros read as decimal} -body {
     set path [write_file [file join $scratch zeros.txt] \
-        [string map {"\n8 48 1\n" "\n08 48 +09\n"} [read_file $retune]]]
-    dict get [medro::bench::retune_table $path] 8
+        [string map {"\n1 8 48 1\n" "\n01 08 48 +09\n"} [read_file $retune]]]
+    dict get [medro::bench::retune_table $path] 1 8
 } -result 9
 
-test retune-9 {a table short of a code fails} -body {
+test retune-9 {a group short of a code fails} -body {
     medro::bench::retune_table [file join $cases retune_short.txt]
-} -returnCodes error -match glob -result {bench: retune table *retune_short.txt: 15 temperature codes, not 16}
+} -returnCodes error -match glob -result {bench: retune table *retune_short.txt: group 1 has 15 temperature codes, not 16}
 
 test retune-10 {a repeated code fails} -body {
-    set path [write_file [file join $scratch repeated.txt] "[read_file $retune]15 125 4\n"]
+    set path [write_file [file join $scratch repeated.txt] "[read_file $retune]3 15 125 6\n"]
     medro::bench::retune_table $path
-} -returnCodes error -match glob -result {*line 19: temperature code 15 is out of 0 to 15 or repeated}
+} -returnCodes error -match glob -result {*line 67: temperature code 15 of group 3 is out of 0 to 15 or repeated}
+
+test retune-10b {a code repeated in another group is that group's own} -body {
+    set table [medro::bench::retune_table $retune]
+    lmap group {0 1 2 3} {dict get $table $group 15}
+} -result {3 4 5 6}
 
 test retune-11 {a temperature that its code does not stand for fails} -body {
     set path [write_file [file join $scratch shifted.txt] \
-        [string map {"\n3 -7 -2\n" "\n3 -8 -2\n"} [read_file $retune]]]
+        [string map {"\n1 3 -7 -2\n" "\n1 3 -8 -2\n"} [read_file $retune]]]
     medro::bench::retune_table $path
-} -returnCodes error -match glob -result {*line 6: code 3 stands for -7 C, not -8 C}
+} -returnCodes error -match glob -result {*line 22: code 3 stands for -7 C, not -8 C}
+
+test retune-12 {a table without one group fails and names it} -body {
+    medro::bench::retune_table [file join $cases retune_missing_group.txt]
+} -returnCodes error -match glob -result {bench: retune table *retune_missing_group.txt: group 2 has 0 temperature codes, not 16}
+
+test retune-13 {a group out of 0 to 3 fails with its line} -body {
+    medro::bench::retune_table [file join $cases retune_group_range.txt]
+} -returnCodes error -match glob -result {bench: retune table *retune_group_range.txt line 51: group 4 is out of 0 to 3}
+
+test retune-14 {the group is the factory code's top two bits} -body {
+    lmap code {0 15 16 31 32 47 48 63} {medro::bench::retune_group $code}
+} -result {0 0 1 1 2 2 3 3}
+
+test retune-15 {codes on either side of a group boundary take their own groups' corrections} -body {
+    set table [medro::bench::retune_table $retune]
+    lmap code {15 16 31 32 47 48} {medro::bench::retune_code $table $code 27}
+} -result {14 16 31 33 48 50}
+
+test retune-16 {a factory code outside 0 to 63 fails} -body {
+    set table [medro::bench::retune_table $retune]
+    medro::bench::retune_code $table 64 27
+} -returnCodes error -result {bench: factory code 64 is out of 0 to 63}
 
 # Run conditions
 

@@ -509,8 +509,9 @@ proc ::medro::bench::fit {measured} {
     list [expr {$meanPeriod - $slope * $meanPosition}] $slope
 }
 
-# Read the retune table: one line "temp_code temp_c correction" for each of the 16
-# temperature codes, where code n stands for -40 + 11 n C. Returns the corrections by code.
+# Read the retune table: one line "group temp_code temp_c correction" for each of the four
+# groups of the factory code (its top two bits) and each of the 16 temperature codes, where
+# code n stands for -40 + 11 n C. Returns the corrections by group, then by code.
 proc ::medro::bench::retune_table {path} {
     if {![file isfile $path]} {
         error "bench: retune table $path: no such file"
@@ -528,25 +529,36 @@ proc ::medro::bench::retune_table {path} {
         }
         # Read the integers as decimal, since Tcl takes a leading zero for octal
         set fields [regexp -all -inline {\S+} $line]
-        lassign $fields code temp correction
-        if {[llength $fields] != 3 || ![regexp {^\d+$} $code] \
+        lassign $fields group code temp correction
+        if {[llength $fields] != 4 || ![regexp {^\d+$} $group] || ![regexp {^\d+$} $code] \
             || ![string is double -strict $temp] || ![regexp {^[+-]?\d+$} $correction]} {
-            error "bench: retune table $path line $number: \"$line\" is not \"temp_code temp_c correction\""
+            error "bench: retune table $path line $number: \"$line\" is not \"group temp_code temp_c correction\""
         }
+        scan $group %d group
         scan $code %d code
         scan $correction %d correction
-        if {$code < 0 || $code > 15 || [dict exists $table $code]} {
-            error "bench: retune table $path line $number: temperature code $code is out of 0 to 15 or repeated"
+        if {$group > 3} {
+            error "bench: retune table $path line $number: group $group is out of 0 to 3"
+        }
+        if {$code > 15 || [dict exists $table $group $code]} {
+            error "bench: retune table $path line $number: temperature code $code of group $group is out of 0 to 15 or repeated"
         }
         if {abs($temp - (-40 + 11 * $code)) > 1e-6} {
             error "bench: retune table $path line $number: code $code stands for [expr {-40 + 11 * $code}] C, not $temp C"
         }
-        dict set table $code $correction
+        dict set table $group $code $correction
     }
-    if {[dict size $table] != 16} {
-        error "bench: retune table $path: [dict size $table] temperature codes, not 16"
+    set ordered [dict create]
+    for {set group 0} {$group < 4} {incr group} {
+        set count [expr {[dict exists $table $group] ? [dict size [dict get $table $group]] : 0}]
+        if {$count != 16} {
+            error "bench: retune table $path: group $group has $count temperature codes, not 16"
+        }
+        for {set code 0} {$code < 16} {incr code} {
+            dict set ordered $group $code [dict get $table $group $code]
+        }
     }
-    return $table
+    return $ordered
 }
 
 # Temperature code nearest a temperature, within 0 to 15
@@ -555,10 +567,18 @@ proc ::medro::bench::temperature_code {temp} {
     expr {min(max($code, 0), 15)}
 }
 
-# Factory code plus the table's correction at a temperature, within 0 to 63
+# Group of a factory code in the retune table: its top two bits
+proc ::medro::bench::retune_group {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "bench: factory code $code is out of 0 to 63"
+    }
+    expr {$code >> 4}
+}
+
+# Factory code plus its group's correction at a temperature, within 0 to 63
 proc ::medro::bench::retune_code {table code temp} {
-    set retuned [expr {$code + [dict get $table [temperature_code $temp]]}]
-    expr {min(max($retuned, 0), 63)}
+    set correction [dict get $table [retune_group $code] [temperature_code $temp]]
+    expr {min(max($code + $correction, 0), 63)}
 }
 
 # Deck lines of the C_S measurement: every phase switch held off and each sampling node

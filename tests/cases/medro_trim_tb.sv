@@ -5,7 +5,7 @@
 
 // One model with its own trim register, and the checks that watch its pins
 module medro_trim_pair #(
-    parameter logic [95:0] CORRECTIONS = `MEDRO_RETUNE_CORRECTIONS
+    parameter logic [383:0] CORRECTIONS = `MEDRO_RETUNE_CORRECTIONS
 ) (
     input real        vdd,
     input real        temp_c,
@@ -40,17 +40,29 @@ module medro_trim_pair #(
         end
     end
 
-    function automatic int correction(input int code);
-        logic signed [5:0] entry;
-        entry = CORRECTIONS[6 * code +: 6];
-        return int'(entry);
+    function automatic int group();
+        return int'(factory_code) / 16;
     endfunction
 
-    // Expected pins: factory code plus the bin's correction, held to 0 to 63
-    function automatic int expected(input int code);
+    function automatic int entry(input int group_index, input int code);
+        logic signed [5:0] value;
+        value = CORRECTIONS[6 * (16 * group_index + code) +: 6];
+        return int'(value);
+    endfunction
+
+    function automatic int correction(input int code);
+        return entry(group(), code);
+    endfunction
+
+    // Expected pins: factory code plus a group's correction for the bin, held to 0 to 63
+    function automatic int expected_in(input int group_index, input int code);
         int sum;
-        sum = int'(factory_code) + correction(code);
+        sum = int'(factory_code) + entry(group_index, code);
         return sum < 0 ? 0 : sum > 63 ? 63 : sum;
+    endfunction
+
+    function automatic int expected(input int code);
+        return expected_in(group(), code);
     endfunction
 
     task automatic check(input int want, input string what);
@@ -68,8 +80,16 @@ endmodule
 
 module medro_trim_tb;
 
-    // Corrections that pass both ends from codes near 0 and 63
-    localparam logic [95:0] TEST_TABLE = {-6'sd6, 6'sd6, 6'sd4, -6'sd4, 6'sd5, -6'sd5, 6'sd7, -6'sd7,
+    // Corrections that pass both ends from codes near 0 and 63. Each group's row is group 0's
+    // turned by four bins, so two groups never share an entry at the same bin.
+    localparam logic [383:0] TEST_TABLE = {
+        6'sd5, -6'sd5, 6'sd7, -6'sd7, 6'sd1, -6'sd1, 6'sd2, -6'sd2,
+        6'sd3, -6'sd3, 6'sd31, -6'sd32, -6'sd6, 6'sd6, 6'sd4, -6'sd4,
+        6'sd1, -6'sd1, 6'sd2, -6'sd2, 6'sd3, -6'sd3, 6'sd31, -6'sd32,
+        -6'sd6, 6'sd6, 6'sd4, -6'sd4, 6'sd5, -6'sd5, 6'sd7, -6'sd7,
+        6'sd3, -6'sd3, 6'sd31, -6'sd32, -6'sd6, 6'sd6, 6'sd4, -6'sd4,
+        6'sd5, -6'sd5, 6'sd7, -6'sd7, 6'sd1, -6'sd1, 6'sd2, -6'sd2,
+        -6'sd6, 6'sd6, 6'sd4, -6'sd4, 6'sd5, -6'sd5, 6'sd7, -6'sd7,
         6'sd1, -6'sd1, 6'sd2, -6'sd2, 6'sd3, -6'sd3, 6'sd31, -6'sd32};
     localparam int SETTLE = 60;
 
@@ -78,25 +98,33 @@ module medro_trim_tb;
     logic       rst_n = 1'b0;
     logic [5:0] factory_code = 6'd32;
     logic [5:0] test_factory = 6'd32;
+    logic [5:0] lower_factory = 6'd31;
+    logic [5:0] upper_factory = 6'd32;
     logic [3:0] temp_code = 4'd6;
     logic       retune_en = 1'b0;
     int         factory;
     string      retune_file;
     int         failures = 0;
     logic [5:0] clamp_codes [4] = '{6'd0, 6'd2, 6'd61, 6'd63};
+    logic [5:0] boundaries [3] = '{6'd16, 6'd32, 6'd48};
 
     medro_trim_pair retune (.vdd, .temp_c, .rst_n, .factory_code, .temp_code, .retune_en);
     medro_trim_pair #(.CORRECTIONS(TEST_TABLE)) clamps (.vdd, .temp_c, .rst_n,
         .factory_code(test_factory), .temp_code, .retune_en);
+    medro_trim_pair #(.CORRECTIONS(TEST_TABLE)) lower (.vdd, .temp_c, .rst_n,
+        .factory_code(lower_factory), .temp_code, .retune_en);
+    medro_trim_pair #(.CORRECTIONS(TEST_TABLE)) upper (.vdd, .temp_c, .rst_n,
+        .factory_code(upper_factory), .temp_code, .retune_en);
 
     function automatic real bin_temp(input int code);
         return -40.0 + 11.0 * code;
     endfunction
 
-    // Compare the table in the RTL with the generator's list
+    // Compare the table in the RTL with the generator's list, every entry exactly once
     task automatic compare_table(input string path);
-        int file, code, correction, count, read;
+        int file, group_index, code, correction, count, read;
         real temp;
+        bit seen [64];
         file = $fopen(path, "r");
         if (file == 0) begin
             failures++;
@@ -105,23 +133,37 @@ module medro_trim_tb;
         end
         count = 0;
         while (!$feof(file)) begin
-            read = $fscanf(file, "%d %f %d\n", code, temp, correction);
-            if (read != 3) begin
+            read = $fscanf(file, "%d %d %f %d\n", group_index, code, temp, correction);
+            if (read != 4) begin
                 failures++;
                 $display("FAIL unreadable line in %s", path);
                 break;
             end
             count++;
-            if (code < 0 || code > 15 || retune.correction(code) != correction) begin
+            if (group_index < 0 || group_index > 3 || code < 0 || code > 15) begin
                 failures++;
-                $display("FAIL table entry %0d: RTL %0d, %s %0d", code,
-                    retune.correction(code & 15), path, correction);
+                $display("FAIL %s names group %0d, bin %0d", path, group_index, code);
+                continue;
+            end
+            if (seen[16 * group_index + code]) begin
+                failures++;
+                $display("FAIL %s repeats group %0d, bin %0d", path, group_index, code);
+            end
+            seen[16 * group_index + code] = 1'b1;
+            if (temp != bin_temp(code)) begin
+                failures++;
+                $display("FAIL %s gives bin %0d at %0.1f C", path, code, temp);
+            end
+            if (retune.entry(group_index, code) != correction) begin
+                failures++;
+                $display("FAIL table entry group %0d, bin %0d: RTL %0d, %s %0d", group_index, code,
+                    retune.entry(group_index, code), path, correction);
             end
         end
         $fclose(file);
-        if (count != 16) begin
+        if (count != 64) begin
             failures++;
-            $display("FAIL %s holds %0d codes, not 16", path, count);
+            $display("FAIL %s holds %0d entries, not 64", path, count);
         end
     endtask
 
@@ -244,7 +286,44 @@ module medro_trim_tb;
             end
         end
 
-        failures += retune.failures + clamps.failures;
+        // Run factory codes on either side of each group boundary side by side: at every bin
+        // each must take its own group's correction, which differs from its neighbour's
+        clamps.watching = 1'b0;
+        for (int index = 0; index < 3; index++) begin
+            int telling;
+            rst_n = 1'b0;
+            lower.watching = 1'b0;
+            upper.watching = 1'b0;
+            upper_factory = boundaries[index];
+            lower_factory = boundaries[index] - 6'd1;
+            retune_en = 1'b1;
+            #10 rst_n = 1'b1;
+            lower.cycles(6);
+            lower.watching = 1'b1;
+            upper.watching = 1'b1;
+            telling = 0;
+            for (int code = 0; code < 16; code++) begin
+                temp_code = 4'(code);
+                lower.cycles(8);
+                lower.check(lower.expected(code), $sformatf("factory %0d (group %0d), bin %0d",
+                    lower_factory, lower.group(), code));
+                upper.check(upper.expected(code), $sformatf("factory %0d (group %0d), bin %0d",
+                    upper_factory, upper.group(), code));
+                if (lower.expected(code) != lower.expected_in(upper.group(), code)
+                        && upper.expected(code) != upper.expected_in(lower.group(), code)) begin
+                    telling++;
+                end
+            end
+            if (telling < 12) begin
+                failures++;
+                $display("FAIL the test table tells groups %0d and %0d apart at only %0d bins",
+                    lower.group(), upper.group(), telling);
+            end
+            $display("boundary %0d: groups %0d and %0d told apart at %0d bins", upper_factory,
+                lower.group(), upper.group(), telling);
+        end
+
+        failures += retune.failures + clamps.failures + lower.failures + upper.failures;
         $display("failures = %0d", failures);
         $finish;
     end

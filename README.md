@@ -131,12 +131,16 @@ ss, which leaves two of the C_S rows unmet (see `signoff/pending`).
 
 The trim register medro_trim in `rtl/` is synthesisable SystemVerilog clocked by clk_out.
 It drives the trim pins with the factory code, and with the retune enabled it adds a signed
-correction from a 16-entry table indexed by a temperature code from the radio (code n
-stands for -40 + 11 n C), clamped to 0 to 63. The correction is always added to the stored
-factory code, never to the last output, and the pins change only on a clock edge. The table
-is generated from the real-number model by `scripts/retune_table.tcl` (`make retune`), which
-picks for each bin the correction that minimises the worst error over tt, ss and ff at 1.4,
-1.8 and 1.98 V. With the retune the model holds every corner within 1% from -40 to 125 C
+correction from a 64-entry table, clamped to 0 to 63. The table is indexed by the factory
+code's group (factory_code[5:4], so codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63) and by a
+temperature code from the radio (code n stands for -40 + 11 n C), because the factory code
+tells the process corners apart and they drift differently with temperature. The
+correction is always added to the stored factory code, never to the last output, and the
+pins change only on a clock edge. The table is generated from the real-number model by
+`scripts/retune_table.tcl` (`make retune`), which picks each group's corrections over the
+corners whose factory codes lie in it, at their own supply and at 1.8 V. A group that holds
+no corner's factory code takes the corners of the nearest occupied groups below and above
+it. With the retune the model holds every corner within 1% from -40 to 125 C
 (`doc/retune.md`), and the trim bench checks the retuned codes on transistors at -40 and
 125 C (row retune). The register goes through the stock OpenROAD flow on sky130hd
 (`flow/run.sh`) and has a self-checking testbench around the model and a reset test in

@@ -49,16 +49,18 @@ and three sigma of mismatch at 27 C and 1.8 V.
 ## Trim register medro_trim
 
 medro_trim (`rtl/medro_trim.sv`) is clocked by clk_out. It passes the factory code to the
-trim pins, and with the retune enabled it adds the signed correction that a 16-entry table
-gives for the radio's temperature code, clamped to 0 to 63. The correction is always added
-to the factory code, never to the register's own last output, so a change of temperature
-code never walks the trim. The temperature code n stands for -40 + 11 n C.
+trim pins, and with the retune enabled it adds the signed correction that a 64-entry table
+gives for the factory code's group and the radio's temperature code, clamped to 0 to 63.
+The group is factory_code[5:4], so codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 each have
+a row of their own, and the temperature code n stands for -40 + 11 n C. The correction is
+always added to the factory code, never to the register's own last output, so a change of
+temperature code never walks the trim.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk_out | input | 1 | oscillator output; every flop runs on its rising edge |
 | rst_n | input | 1 | asynchronous active-low reset; while it is low, trim equals factory_code |
-| factory_code | input | 6 | factory trim from the non-volatile store, static after power-up |
+| factory_code | input | 6 | factory trim from the non-volatile store, static after power-up; bits 5 and 4 select the table's group |
 | temp_code | input | 4 | temperature code from the radio, synchronised inside |
 | retune_en | input | 1 | retune enable, synchronised inside; low gives trim equal to factory_code |
 | trim | output | 6 | to trim5 to trim0 of the oscillator |
@@ -67,35 +69,54 @@ code never walks the trim. The temperature code n stands for -40 + 11 n C.
 |---|---|---|
 | reset_sync | 2 | reset synchroniser, set at once by rst_n and released on a clock edge |
 | temp_meta, temp_sync | 4 + 4 | two-flop synchroniser of temp_code |
-| temp_last | 4 | last synchronised code, which selects the table entry |
+| temp_last | 4 | last synchronised code, which selects the entry within the group's row |
 | enable_sync | 2 | synchroniser of retune_en |
-| trim_q | 6 | clamp(factory_code + table[temp_last], 0, 63) |
+| trim_q | 6 | clamp(factory_code + table[factory_code[5:4]][temp_last], 0, 63) |
 | running | 1 | cleared by reset, selects factory_code until trim_q has been loaded |
 
 A new temperature code reaches the trim pins on the fourth rising edge of clk_out, and
 only after it has been the same on two edges, so a code caught while it changes never
 reaches the pins. A change of retune_en takes effect on the third edge. While rst_n is low
 and until the first edge after its release, the pins follow factory_code. The table is the
-parameter CORRECTIONS (sixteen signed 6-bit entries), whose default is generated from the
-model by `scripts/retune_table.tcl` into `rtl/medro_retune_table.svh`.
+parameter CORRECTIONS (64 signed 6-bit entries, the entry of group g and temperature code n
+in bits 6(16g + n) + 5 to 6(16g + n)), whose default is generated from the model by
+`scripts/retune_table.tcl` into `rtl/medro_retune_table.svh`.
 
-The register has 23 flops and 142 cells and occupies 1,371 um2 of a 60 um by 60 um block
-on sky130hd. The stock OpenROAD flow (`flow/run.sh`, `make flow`) routes it with no
-violation. The clock is constrained at 100 ns, ten times faster than clk_out, and with a
-5% derate the worst setup slack is 55.7 ns and the worst hold slack 0.53 ns over the slow
-(-40 C, 1.40 V) and fast corners (flow bench in the CI run of 2026-12-25). The flow's own LVS step fails as
+The register has 23 flops and 192 cells (30 of them tap cells and 39 timing-repair buffers)
+and occupies 1,709 um2, 70% of the core of a 60 um by 60 um block on sky130hd. The stock
+OpenROAD flow (`flow/run.sh`, `make flow`) routes it with no violation. The clock is
+constrained at 100 ns, ten times faster than clk_out, and with a 5% derate the worst setup
+slack is 55.0 ns and the worst hold slack 0.50 ns over the slow (-40 C, 1.40 V) and fast
+corners (flow bench, `signoff sim` of 2026-12-25). The flow's own LVS step fails as
 installed and is not run.
 
 ## Temperature retune
 
 With retune_en high and the radio's temperature code in bin n (the nearest of -40 + 11 n C),
-the table below is added to the factory code. It was generated from the model's frequency
-against temperature at tt, ss and ff (`doc/retune.md`).
+the entry of the factory code's group in the table below is added to the factory code. It
+was generated from the model's frequency against temperature (`doc/retune.md`). Groups 0, 1
+and 3 hold the factory codes of ss, tt and ff (7, 27 and 61), and each of their rows is
+picked over its own corner. Group 2 holds no corner's factory code, so its row is picked
+over tt and ff together.
 
-| Temperature code | 0 | 1 | 2 | 3 | 4 to 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Temperature (C) | -40 | -29 | -18 | -7 | 4 to 70 | 81 | 92 | 103 | 114 | 125 |
-| Correction (codes) | -2 | -1 | -1 | -1 | 0 | -1 | -1 | -1 | -1 | -2 |
+| Temperature code | Temperature (C) | Group 0, codes 0 to 15 | Group 1, codes 16 to 31 | Group 2, codes 32 to 47 | Group 3, codes 48 to 63 |
+|---|---|---|---|---|---|
+| 0 | -40 | -2 | -2 | -2 | -2 |
+| 1 | -29 | -1 | -1 | -1 | -1 |
+| 2 | -18 | -1 | -1 | -1 | -1 |
+| 3 | -7 | -1 | -1 | -1 | -1 |
+| 4 | 4 | -1 | +0 | +0 | +0 |
+| 5 | 15 | +0 | +0 | +0 | +0 |
+| 6 | 26 | +0 | +0 | +0 | +0 |
+| 7 | 37 | +0 | +0 | +0 | +0 |
+| 8 | 48 | +0 | +0 | +0 | +0 |
+| 9 | 59 | -1 | +0 | +0 | +0 |
+| 10 | 70 | -1 | +0 | +0 | +0 |
+| 11 | 81 | -1 | +0 | +0 | +0 |
+| 12 | 92 | -1 | -1 | +0 | +0 |
+| 13 | 103 | -2 | -1 | -1 | -1 |
+| 14 | 114 | -2 | -1 | -1 | -1 |
+| 15 | 125 | -2 | -1 | -1 | -1 |
 
 In the model the retune holds every corner within 1% from -40 to 125 C at 1.4, 1.8 and
 1.98 V, against up to -2.08% with the factory code alone. On transistors, at -40 and 125 C

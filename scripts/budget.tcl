@@ -36,8 +36,8 @@ proc worst_drift {command text edits code} {
 }
 
 # Take each block out of the model in turn
-puts "| Corner | Factory code | All (%) | Resistor pair alone (%) | OTA offset (%) | Dump response (%) | Comparator delay (%) |"
-puts "|---|---|---|---|---|---|---|"
+puts "| Corner | Factory code | All (%) | Resistor pair alone (%) | Block drift (%) | OTA offset (%) | Dump response (%) | Comparator delay (%) |"
+puts "|---|---|---|---|---|---|---|---|"
 foreach corner {tt ss ff} {
     set channel [open [file join $root model params $corner.txt]]
     set text [read $channel]
@@ -55,10 +55,19 @@ foreach corner {tt ss ff} {
     set code [lindex $best 0]
     puts stderr "budget: $corner at code $code"
 
+    # Hold every block and C_S at its 27 C values
+    set nominal [medro::model::read_params $path]
+    set held [medro::model::write_params [file join $work held.txt] [dict get $nominal parameters] \
+        [dict get $nominal capacitances] [list "Blocks of $corner held at 27 C"]]
+    set channel [open $held]
+    set heldText [read $channel]
+    close $channel
+
     set all [worst_drift $command $text {} $code]
-    set pair [worst_drift $command $text {vos 0 kick_gain 0 tail_gain 0} $code]
+    set blocks [expr {$all - [worst_drift $command $heldText {} $code]}]
+    set pair [worst_drift $command $heldText {vos 0 kick_gain 0 tail_gain 0} $code]
     set offset [expr {$all - [worst_drift $command $text {vos 0} $code]}]
     set dump [expr {$all - [worst_drift $command $text {kick_gain 0 tail_gain 0} $code]}]
     set delay [expr {$all - [worst_drift $command $text {core_delay 0} $code]}]
-    puts [format "| %s | %d | %.2f | %.2f | %+.2f | %+.2f | %+.2f |" $corner $code $all $pair $offset $dump $delay]
+    puts [format "| %s | %d | %.2f | %.2f | %+.2f | %+.2f | %+.2f | %+.2f |" $corner $code $all $pair $blocks $offset $dump $delay]
 }

@@ -362,13 +362,7 @@ proc ::medro::model::write_params {path parameters capacitances comments} {
         error "write_params: need C_S at 64 codes, got [llength $capacitances]"
     }
     set lines [lmap comment $comments {string cat "# " $comment}]
-    foreach name $names {
-        if {![dict exists $parameters $name]} {
-            error "write_params: no parameter $name"
-        }
-        lappend lines [format "%-11s %.9g" $name [number [dict get $parameters $name] write_params]]
-    }
-    lappend lines {*}[cs_lines $capacitances]
+    lappend lines {*}[name_lines $parameters $names write_params] {*}[cs_lines $capacitances]
     write_lines $path $lines
 }
 
@@ -382,12 +376,7 @@ proc ::medro::model::write_sets {path parameters sets comments} {
         error "write_sets: need 2 to $setsMax temperatures, got [llength $sets]"
     }
     set lines [lmap comment $comments {string cat "# " $comment}]
-    foreach name $globalNames {
-        if {![dict exists $parameters $name]} {
-            error "write_sets: no parameter $name"
-        }
-        lappend lines [format "%-11s %.9g" $name [number [dict get $parameters $name] write_sets]]
-    }
+    lappend lines {*}[name_lines $parameters $globalNames write_sets]
     set last {}
     foreach set $sets {
         set temp [number [dict get $set temp] write_sets]
@@ -395,19 +384,26 @@ proc ::medro::model::write_sets {path parameters sets comments} {
             error "write_sets: temperatures out of order at $temp C"
         }
         set last $temp
-        lappend lines "" [format "temp        %g" $temp]
-        foreach name $blockNames {
-            if {![dict exists $set parameters $name]} {
-                error "write_sets: no parameter $name at $temp C"
-            }
-            lappend lines [format "%-11s %.9g" $name [number [dict get $set parameters $name] write_sets]]
-        }
+        lappend lines "" [format "temp        %g" $temp] \
+            {*}[name_lines [dict get $set parameters] $blockNames "write_sets at $temp C"]
         if {[llength [dict get $set capacitances]] != 64} {
             error "write_sets: need C_S at 64 codes at $temp C"
         }
         lappend lines {*}[cs_lines [dict get $set capacitances]]
     }
     write_lines $path $lines
+}
+
+# Lines "name value" of the named parameters, in the order given
+proc ::medro::model::name_lines {parameters names what} {
+    set lines {}
+    foreach name $names {
+        if {![dict exists $parameters $name]} {
+            error "$what: no parameter $name"
+        }
+        lappend lines [format "%-11s %.9g" $name [number [dict get $parameters $name] $what]]
+    }
+    return $lines
 }
 
 proc ::medro::model::cs_lines {capacitances} {

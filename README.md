@@ -140,9 +140,9 @@ pins change only on a clock edge. The table is generated from the real-number mo
 `scripts/retune_table.tcl` (`make retune`), which picks each group's corrections over the
 corners whose factory codes lie in it, at their own supply and at 1.8 V. A group that holds
 no corner's factory code takes the corners of the nearest occupied groups below and above
-it. With the retune the model holds every corner within 1% from -40 to 125 C
+it. With the retune the model holds every corner within 0.5% from -40 to 125 C
 (`doc/retune.md`), and the trim bench checks the retuned codes on transistors at -40 and
-125 C (row retune). The register goes through the stock OpenROAD flow on sky130hd
+125 C (row retune, -0.26 to +0.32% at every corner in the runs of 2026-12-25). The register goes through the stock OpenROAD flow on sky130hd
 (`flow/run.sh`) and has a self-checking testbench around the model and a reset test in
 Icarus (`tests/cases/`).
 
@@ -154,8 +154,10 @@ resistance, the OTA's offset and its response to one dump, C_S at every code, an
 as an integrator into the core's gain K with the comparator delay in the period. The model
 bench measures those parameters from block runs at the corner, runs the model, and compares
 its settled frequency with the transistors' at codes 24 and 40 (row model_agree). `make
-records` writes each corner's parameters to `model/params/` and records frequency against
-temperature in 5 C steps and the lock transients in `doc/records.md`. `model/README.md`
+records` runs the model bench at each corner at -40, 27 and 125 C, writes each corner's
+parameters at the three temperatures to `model/params/`, and records frequency against
+temperature in 5 C steps and the lock transients in `doc/records.md`. Between the three
+temperatures the model takes its block parameters and C_S on a straight line. `model/README.md`
 describes the model.
 
 ## Drawn core

@@ -19,9 +19,16 @@ temperature is missing. Against the transistors the model's drift from 27 C is o
 to 0.6% at the hot and cold ends.
 
 ## Fix
-Not fixed. One step less at 125 C was tried on transistors and moved the miss to ss
-(-1.19% at 1.4 V), as the spread predicts (doc/attempts/retune_2.md). The row stays on the
-pending list with its best figure. A table indexed by the
-temperature code and by the factory code's segment (which tells the fast corner from the
-slow one) would remove the spread, and a model bench that measures the OTA and C_S at the
-trim point as well as at the corner would predict it.
+One step less at 125 C was tried on transistors and moved the miss to ss (-1.19% at 1.4 V),
+as the spread predicts (doc/attempts/retune_2.md). The table is now indexed by the factory
+code's group as well as by the temperature code, so each corner's group gets its own row,
+and the model bench is run at -40, 27 and 125 C for the records, so the model's blocks drift
+with temperature. The regenerated table gives -0.26 to +0.32% at -40 and 125 C on
+transistors at every corner (doc/attempts/retune_3.md).
+
+The model still misses a drift at the fast corner's high codes. At ff, 125 C and 1.98 V it
+reads 0.49% below the transistors at code 61, against 0.02% above at code 40 (model bench
+on a scratch copy with codes 61 and 40, 2026-12-25), so its drift from 27 to 125 C at the
+factory code 61 is -1.20% against -0.71% on transistors. The group's pick at 125 C (-1) is
+the one the transistors need, but with 0.35% of margin in the model rather than the 0.5% of
+a step. The cause of the high codes' lead at ff is not found.

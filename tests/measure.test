@@ -210,6 +210,20 @@ test settling-7 {a short record fails} -body {
     settling_time [ends 0.0 $periods] $periods 20 1.0
 } -returnCodes error -match glob -result {*need at least 20 periods, got 10}
 
+# Least-squares line
+
+test line-1 {a line through exact points} -body {
+    medro::measure::line_fit {1 2 3 4} {5 7 9 11} test
+} -result {3.0 2.0}
+
+test line-2 {points with one abscissa fail} -body {
+    medro::measure::line_fit {2 2 2} {1 2 3} test
+} -returnCodes error -result {test: a line fit needs two different abscissae}
+
+test line-3 {one point fails} -body {
+    medro::measure::line_fit {2} {1} test
+} -returnCodes error -result {test: a line fit needs two or more points, got 1 and 1 values}
+
 # Loop time constant
 
 test tau-1 {frequency step up with tau of 5 us} -body {

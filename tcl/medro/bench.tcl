@@ -483,30 +483,20 @@ proc ::medro::bench::best {offset slope} {
 
 # Fit 1/f = offset + slope * position through the measured codes
 proc ::medro::bench::fit {measured} {
-    set count [dict size $measured]
-    set sumPosition 0.0
-    set sumPeriod 0.0
+    set positions {}
+    set periods {}
     dict for {code frequency} $measured {
-        set sumPosition [expr {$sumPosition + [position $code]}]
-        set sumPeriod [expr {$sumPeriod + 1.0 / $frequency}]
+        lappend positions [position $code]
+        lappend periods [expr {1.0 / $frequency}]
     }
-    set meanPosition [expr {$sumPosition / $count}]
-    set meanPeriod [expr {$sumPeriod / $count}]
-    set numerator 0.0
-    set denominator 0.0
-    dict for {code frequency} $measured {
-        set offset [expr {[position $code] - $meanPosition}]
-        set numerator [expr {$numerator + $offset * (1.0 / $frequency - $meanPeriod)}]
-        set denominator [expr {$denominator + $offset ** 2}]
-    }
-    if {$denominator == 0.0} {
+    if {[llength [lsort -unique -real $positions]] < 2} {
         error "bench: a trim fit needs two different codes"
     }
-    set slope [expr {$numerator / $denominator}]
+    lassign [medro::measure::line_fit $positions $periods bench] intercept slope
     if {$slope <= 0.0} {
         error "bench: the period does not grow with the trim code"
     }
-    list [expr {$meanPeriod - $slope * $meanPosition}] $slope
+    list $intercept $slope
 }
 
 # Read the retune table: one line "group temp_code temp_c correction" for each of the four

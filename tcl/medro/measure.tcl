@@ -12,6 +12,26 @@ proc ::medro::measure::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
+# Least-squares line through points, as {intercept slope}
+proc ::medro::measure::line_fit {xs ys what} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "$what: a line fit needs two or more points, got [llength $xs] and [llength $ys] values"
+    }
+    set xMean [mean $xs]
+    set yMean [mean $ys]
+    set numerator 0.0
+    set denominator 0.0
+    foreach x $xs y $ys {
+        set numerator [expr {$numerator + ($x - $xMean) * ($y - $yMean)}]
+        set denominator [expr {$denominator + ($x - $xMean) ** 2}]
+    }
+    if {$denominator == 0.0} {
+        error "$what: a line fit needs two different abscissae"
+    }
+    set slope [expr {$numerator / $denominator}]
+    list [expr {$yMean - $slope * $xMean}] $slope
+}
+
 # Keep the last count values, failing when there are fewer
 proc ::medro::measure::last {values count what} {
     if {![string is integer -strict $count] || $count < 1} {
@@ -259,15 +279,7 @@ proc ::medro::measure::time_constant {ends periods step count {upper 0.7} {lower
     }
 
     # Fit a line to the log of the deviation
-    set timeMean [mean $fitTimes]
-    set logMean [mean $fitLogs]
-    set numerator 0.0
-    set denominator 0.0
-    foreach time $fitTimes value $fitLogs {
-        set numerator [expr {$numerator + ($time - $timeMean) * ($value - $logMean)}]
-        set denominator [expr {$denominator + ($time - $timeMean) ** 2}]
-    }
-    set slope [expr {$numerator / $denominator}]
+    set slope [lindex [line_fit $fitTimes $fitLogs time_constant] 1]
     if {$slope >= 0.0} {
         error "time_constant: deviation does not decay after the step at $step"
     }

@@ -204,15 +204,7 @@ proc ::medro::model::slope {points period} {
         }
         set times [lmap point $stretch {lindex $point 0}]
         set values [lmap point $stretch {lindex $point 1}]
-        set meanTime [medro::measure::mean $times]
-        set meanValue [medro::measure::mean $values]
-        set numerator 0.0
-        set denominator 0.0
-        foreach time $times value $values {
-            set numerator [expr {$numerator + ($time - $meanTime) * ($value - $meanValue)}]
-            set denominator [expr {$denominator + ($time - $meanTime) ** 2}]
-        }
-        lappend slopes [expr {$numerator / $denominator}]
+        lappend slopes [lindex [medro::measure::line_fit $times $values ramp_figures] 1]
     }
     if {[llength $slopes] < 2} {
         error "ramp_figures: fewer than two straight stretches in one direction"

@@ -5,6 +5,11 @@ namespace eval ::medro::retune {
     variable target 1.0e6
 }
 
+# Take the bins and groups from the trim bench's own reader, so that the table is written
+# with the mapping that the transistor check reads it with
+lappend auto_path [file join $::medro::retune::root tcl medro]
+package require medro::bench
+
 # True for a plain finite number, which Tcl's own test takes nan and inf to be
 proc ::medro::retune::finite {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
@@ -17,8 +22,7 @@ proc ::medro::retune::bin_temp {code} {
 
 # Code that the radio sends at a temperature: the nearest bin
 proc ::medro::retune::temp_code {temp} {
-    set code [expr {int(round(($temp + 40.0) / 11.0))}]
-    expr {$code < 0 ? 0 : $code > 15 ? 15 : $code}
+    medro::bench::temperature_code $temp
 }
 
 proc ::medro::retune::clamp {code} {
@@ -209,7 +213,7 @@ proc ::medro::retune::range {first last} {
 
 # Group of a factory code: its top two bits
 proc ::medro::retune::group {code} {
-    expr {$code >> 4}
+    medro::bench::retune_group $code
 }
 
 # Corners whose rows each of the four groups is picked over, from the factory codes by

@@ -6,7 +6,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated layout layout-png plots test run crossings logic lint flow retune model records clean
+.PHONY: all setup netlist generated layout layout-png plots test run crossings sweep logic lint flow retune model records clean
 all: netlist generated layout
 
 setup:
@@ -57,6 +57,10 @@ run: setup netlist
 # Run each block's shortest bench at the crossings, outside CI
 crossings: setup netlist
 	tclsh scripts/crossings.tcl
+
+# Locked frequency at every transistor corner with the passives held, outside CI
+sweep: setup netlist layout
+	tclsh scripts/sweep.tcl
 
 # Trim register: lint, reset test and testbench around the model
 logic:

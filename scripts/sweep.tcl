@@ -3,72 +3,30 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set config benches/sweep.toml
+lappend auto_path [file join $root tcl medro]
+package require medro::runs
+
 set processes {ss tt ff sf fs}
 set passives {low typical high}
-set jobs [expr {[info exists env(SWEEP_JOBS)] ? $env(SWEEP_JOBS) : 3}]
-set out [file join $root build sweep]
-file mkdir $out
+set jobs [expr {[info exists env(SWEEP_JOBS)] ? $env(SWEEP_JOBS) : 2}]
 
-# Start one corner's run in the background, into a folder of its own
-proc start {corner} {
-    global config out
-    set log [file join $out $corner.txt]
-    set channel [open |[list signoff sim $config midcode --corner $corner --samples 0 \
-        --out [file join $out $corner] 2>@1] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $channel $corner $log]
-    puts "sweep: $corner started"
-    flush stdout
-}
-
-# Keep what a run prints, and close it at its end
-proc collect {channel corner log} {
-    global output running
-    append output($corner) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set file [open $log w]
-    puts $file $output($corner)
-    close $file
-    if {$status} {
-        puts "sweep: $corner failed, see $log"
-    } else {
-        puts "sweep: $corner done"
-    }
-    flush stdout
-    incr running -1
-}
-
-# Run every corner, a few at a time
-set queue {}
+# Run every corner of benches/sweep.toml
+set pairs {}
 foreach passive $passives {
     foreach process $processes {
-        lappend queue ${process}_$passive
+        lappend pairs [list midcode ${process}_$passive]
     }
 }
-set running 0
-foreach corner $queue {
-    while {$running >= $jobs} {
-        vwait running
-    }
-    set output($corner) ""
-    incr running
-    start $corner
-}
-while {$running > 0} {
-    vwait running
-}
+set results [medro::runs::sims benches/sweep.toml $pairs [file join build sweep] $jobs]
 
 # Read each run's frequency; a run without one fails the sweep
 set failures 0
-foreach corner $queue {
-    if {[regexp {f_mhz=([-0-9.eE+]+)} $output($corner) -> value]} {
-        set frequency($corner) $value
-    } else {
+foreach pair $pairs {
+    set corner [lindex $pair 1]
+    set frequency($corner) {}
+    if {[dict get $results $pair status] \
+        || [catch {medro::runs::figure [dict get $results $pair output] f_mhz} frequency($corner)]} {
+        puts "sweep: $corner has no frequency, see [dict get $results $pair folder]"
         set frequency($corner) {}
         incr failures
     }
@@ -85,10 +43,11 @@ foreach passive $passives {
         set value $frequency(${process}_$passive)
         lappend cells [expr {$value eq "" ? "failed" : [format %.4f $value]}]
     }
-    set ss $frequency(ss_$passive)
-    set ff $frequency(ff_$passive)
-    set tt $frequency(tt_$passive)
-    set spread [expr {$ss eq "" || $ff eq "" || $tt eq "" ? "failed" : [format %.2f [expr {100.0 * ($ss - $ff) / $tt}]]}]
+    lassign [list $frequency(ss_$passive) $frequency(ff_$passive) $frequency(tt_$passive)] ss ff tt
+    set spread failed
+    if {$ss ne "" && $ff ne "" && $tt ne ""} {
+        set spread [format %.2f [expr {100.0 * ($ss - $ff) / $tt}]]
+    }
     lappend lines "| $passive | [join $cells { | }] | $spread |"
 }
 set channel [open [file join $root doc sweep.md] w]

@@ -5,23 +5,34 @@
 # binary groups of 1, 2 and 4 LSB units, used while the segment number trim5..trim3 equals k
 # and kept on above it, and one extension unit that is on above k, so every code adds
 # exactly one unit or carries within one segment.
-set lsbSides {2.325 2.405 2.485 2.570 2.665 2.755 2.850 2.950}
-set extensionSides {2.395 2.475 2.560 2.650 2.745 2.840 2.935}
+set lsbSides {2.400 2.490 2.585 2.685 2.790 2.895 3.010 3.125}
+set extensionSides {2.480 2.575 2.670 2.775 2.880 2.995 3.110}
 
 # Effective share of a unit: selecting a unit adds its MIM less the parasitic that its idle
-# switches had put on the sampling node (fF, from the C_S bench at tt)
-set switchOffset 1.132
+# switches and switched plate had put on the sampling node (fF, from the C_S bench at tt)
+set switchOffset 2.112
 
 # Effective C_S of one half at code 0 (fF, from the C_S bench at tt), for the trim search's
 # first guess
-set zeroCapacitance 1248.7
+set zeroCapacitance 1242.9
 
 # Benches read the table above and nothing else
 if {[info exists tableOnly]} {
     return
 }
 
-set fixedSide 23.845
+set fixedSide 22.435
+
+# Estimated wire loads (fF). The floorplan is one common-centroid array of 6 um cells, each
+# unit with its select and bypass switches beside it, and the figures per um are the kit's
+# Magic extraction rules to substrate.
+# Sampling node: 11 rows of 72 um, a 72 um spine and 40 um to the fixed plate and switches,
+# about 900 um of metal 4 at 0.3 um width and 0.08 fF/um
+set topWire 72
+# Switched plate, per unit: 12 um of the metal 3 plate's edge at 0.041 fF/um, its 8 um2 at
+# 0.012 fF/um2, and 3 um of metal 1 to the switch drains at 0.085 fF/um
+set plateWire 0.85
+
 set intSide 29.83
 set intCount 11
 set shuntSide 28.55
@@ -47,6 +58,13 @@ proc wire_name {x y net} {
 # MIM unit, top plate at y - 30
 proc mim {name x y side {count 1}} {
     emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$side L=$side MF=$count spiceprefix=X}"
+}
+
+# Estimated wire load from a net to vss
+proc wire_load {x y net value} {
+    emit "C {devices/capa.sym} $x $y 0 0 {name=cwire_$net value=[format %.4g $value]f}"
+    label $x [expr {$y - 30}] $net
+    label $x [expr {$y + 30}] vss
 }
 
 # MOSFET with its body labelled. A turned PMOS is mirrored top to bottom, so that it has its
@@ -374,6 +392,7 @@ proc group {half name x y top select units side} {
     }
     wire $drain [expr {$y + 120}] $plate [expr {$y + 120}]
     wire_name [expr {$x + 100}] [expr {$y + 120}] $bottom
+    wire_load [expr {$x + 120}] [expr {$y + 180}] $bottom [expr {$units * $::plateWire}]
     expr {$plate + $::pitch}
 }
 
@@ -388,7 +407,8 @@ MD${half}P lvt W/L 2/1: over 10 tau a phase at ss, -40 C, 1.4 V
 MD${half}N W/L 4/0.5: NMOS half of equal gate area, so the two channel charges scale together with vdd
 MC$half W/L 4/0.5: precharge to vdd, full gate drive; L=0.5 for leakage at 125 C
 CF$half $fixedSide um: fixed part of C_S, one plate. The cap corners move a large plate by about 12% and the small trim units by 18%,
-but small MIMs here would move all of C_S by 19% and widen the untrimmed spread past the trim range"
+but small MIMs here would move all of C_S by 19% and widen the untrimmed spread past the trim range
+cwire_top$half $topWire fF and cwire_bot$half* $plateWire fF a unit: estimated wire loads until the network is drawn"
 
     # Dump switch from vx, precharge switch from vdd and the fixed plate, on the top wire
     fet pfet_01v8_lvt MD${half}P [expr {$x0 + 300}] [expr {$y - 60}] 2 1 1 1
@@ -411,6 +431,7 @@ but small MIMs here would move all of C_S by 19% and widen the untrimmed spread 
     label [expr {$x0 + 700}] [expr {$y + 140}] vss right
     wire $x0 $y $x0 [row_top 7]
     wire_name $x0 [expr {$y + 100}] $top
+    wire_load [expr {$x0 + 900}] [expr {$y + 80}] $top $topWire
 
     note [expr {$x0 + 900}] [expr {$y - 100}] "Trim units: a selected unit has its bottom plate on vss; an idle unit has both plates on the sampling node through its bypass PMOS
 Select NMOS L=1: the idle units' leakage path from vx, 17 pA a unit at ff, 125 C

@@ -52,3 +52,9 @@ move as little as possible with the cap corner. The C_S rows for span at ff (1.6
 the largest step at ss (0.979%) stay unmet with this DAC, as the best figures of three
 attempts. At the ss trim point (27 C, 1.8 V) the largest step is 0.96%, so the residual
 after trim stays under 0.5%, and the locked rows trim_residual and trim_range hold.
+
+## Later
+With estimated wire loads in medro_sc, the units were re-sized for a largest step of at most
+1.0% at every corner and mismatch sample, so that the DAC spans as much as the trim residual
+allows (see the trim span attempts). The C_S bench (schematic, 12 samples, 2026-12-26) then
+reads a span of 1.682 at ff and a largest step of 0.998% at ss, so both rows stay unmet.

@@ -20,6 +20,13 @@ M, the product of C(32)/C(0) at ss and C(63)/C(32) at ff, is 1.775. Every step s
 under 1.0% (0.998% at ss), cs_step_min and cs_leak hold, and cs_span reads 1.682 at ff and
 cs_step_max 0.998% at ss, so both stay unmet.
 
+At the trim point (27 C, 1.8 V) the largest step at ss is 0.991% without mismatch. The trim
+bench at 27 C and 1.8 V (extracted core, schematic medro_sc, 2026-12-26) chooses codes 27, 7
+and 59 at tt, ss and ff, with residuals of 0.445%, 0.483% and 0.437%, so trim_residual holds
+with 0.017% to spare at ss. With the committed retune table the same bench reads +0.32% at
+ss, -40 C, 1.4 V (code 6) and +0.42% at ff, 125 C, 1.4 V (code 58) after the retune. The other
+points of the trim and retune rows were not run.
+
 ## What the passives need
 The corner frequencies at code 32 that the passives give (0.786 F at ss and 1.392 F at ff
 once the poly CD is cancelled) were found with the network of 2026-12-25. The wire loads are
@@ -45,21 +52,22 @@ The osc bench at tt (extracted core, schematic medro_sc, 2026-12-26) locks code 
 22.035 um, 35.8 fF less at tt, the same bench read 0.9765 MHz (scratch netlist, not
 committed). At tt f at code 32 therefore rises by 0.061% (0.59 kHz) for every femtofarad
 taken off the fixed plate, as 1/C(32) predicts, and 0.01 um of the plate's side is 0.90 fF.
-Re-centring code 100000 on 1.00 MHz would take about 74 fF off each plate, a side of
-about 21.61 um.
+Re-centring code 100000 on 1.00 MHz would take about 75 fF off each plate, a side of
+about 21.59 um.
 
-The range bench without mismatch samples (2026-12-26, extracted core) gives a headroom of
-7.30% at ss (code 0 at 1.073 MHz) and 3.37% at ff (code 63 at 0.966 MHz). These corners
-still hold the poly CD shift of today's kit.
+The range bench without mismatch samples (extracted core, schematic medro_sc, 2026-12-26)
+gives a headroom of 7.30% at ss (code 0 at 1.073 MHz) and 3.37% at ff (code 63 at 0.966
+MHz). These corners still hold the poly CD shift of today's kit.
 
 ## Shielded switched plates (not committed)
 A metal 2 shield under each unit, tied to its sampling node, would turn most of the switched
-plate's load into capacitance across the unit. As an estimate, each unit kept 0.26 fF to
-vss and gained 1.6 fF across its plates (12 um of the metal 3 plate's edge over metal 2 at
-0.070 fF/um and 9 um2 at 0.086 fF/um2), and each sampling node gained 47 fF of shield. With
-the units re-sized to a largest step of 0.992% at ss, the C_S bench without samples (schematic, scratch netlist, 2026-12-26) read M
-of 1.789, and C(32) at ss and ff moved to 1.1259 and 0.8843 of its tt value, which by 1/C_S
-lowers the need to 1.766 at a sigma of 0.40% and 1.781 at 0.55%. Note that most of the gain
-comes from metal capacitance, which the kit's corners hold constant, so an extraction of the
-drawn network would have to confirm it. Even so, at F = 0.95 MHz the fast corner would still
-need C(63)/C(32) of 1.319 at a sigma of 0.40% against 1.313 reached.
+plate's load into capacitance across the unit. As an estimate, each unit kept 0.26 fF to vss
+and gained 1.6 fF across its plates (12 um of the metal 3 plate's edge over metal 2 at 0.070
+fF/um and 9 um2 at 0.086 fF/um2), and each sampling node gained 47 fF of shield. With the
+units re-sized to a largest step of 0.992% at ss, the C_S bench without samples (schematic,
+scratch netlist, 2026-12-26) read M of 1.789, and C(32) at ss and ff moved to 1.1259 and
+0.8843 of its tt value, which by 1/C_S lowers the need to 1.766 at a sigma of 0.40% and
+1.781 at 0.55%. Note that most of the gain comes from metal capacitance, which the kit's
+corners hold constant, so an extraction of the drawn network would have to confirm it. Even
+so, at F = 0.95 MHz the fast corner would still need C(63)/C(32) of 1.319 at a sigma of
+0.40% against 1.313 reached.

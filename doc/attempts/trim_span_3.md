@@ -24,8 +24,8 @@ At the trim point (27 C, 1.8 V) the largest step at ss is 0.991% without mismatc
 bench at 27 C and 1.8 V (extracted core, schematic medro_sc, 2026-12-26) chooses codes 27, 7
 and 59 at tt, ss and ff, with residuals of 0.445%, 0.483% and 0.437%, so trim_residual holds
 with 0.017% to spare at ss. With the committed retune table the same bench reads +0.32% at
-ss, -40 C, 1.4 V (code 6) and +0.42% at ff, 125 C, 1.4 V (code 58) after the retune. The other
-points of the trim and retune rows were not run.
+ss, -40 C, 1.4 V (code 6) and +0.42% at ff, 125 C, 1.4 V (code 58) after the retune. The
+other points of the trim and retune rows were not run.
 
 ## What the passives need
 The corner frequencies at code 32 that the passives give (0.786 F at ss and 1.392 F at ff

@@ -314,9 +314,23 @@ proc draw_ota {} {
 # ------------------------------------------------------------------------------------
 # Resistor array
 
-# Unit strips: generator, parameters, width, head centre and head edge from the centre
-set strip(high) {sky130_fd_pr__res_high_po_1p41 {l 96.5 guard 0} 1.41 49.25 50.3}
-set strip(generic) {sky130_fd_pr__res_generic_po {w 1 l 100 guard 0} 1.0 51.08 52.13}
+# Unit strips of each resistor: generator, parameters, width, head centre and head
+# edge from the centre. The widths cancel the transistor corner's poly CD shift in the
+# locked frequency, because res_generic_po narrows where res_high_po widens.
+set strip(T) {sky130_fd_pr__res_high_po_2p85 {l 97.52 guard 0} 2.85 49.76 50.78}
+set strip(D) {sky130_fd_pr__res_high_po_0p69 {l 94.44 guard 0} 0.69 48.22 49.27}
+set strip(H) {sky130_fd_pr__res_high_po_2p85 {l 94.78 guard 0} 2.85 48.39 49.41}
+set strip(G) {sky130_fd_pr__res_generic_po {w 1.45 l 99.24 guard 0} 1.45 50.70 51.75}
+set strip(B) {sky130_fd_pr__res_high_po_1p41 {l 96.5 guard 0} 1.41 49.25 50.3}
+
+# Edge-to-edge gap between two neighbouring strips
+proc stripgap {left right} {
+    if {[lindex $::strip($left) 0] ne "sky130_fd_pr__res_generic_po" &&
+        [lindex $::strip($right) 0] ne "sky130_fd_pr__res_generic_po"} {
+        return 1.09
+    }
+    return 1.3
+}
 
 # Place a row of n strips of one type centred on (x, y), drawn by one call of the
 # generator
@@ -332,17 +346,25 @@ proc striprow {name type n x y pitch} {
     return [dict create y $y xs $xs heads [lrepeat $n $head] edge $edge]
 }
 
-# Place a row of strips of mixed types, one a position, centred on (x, y)
-proc mixedrow {types x y pitch} {
+# Place a row of strips of mixed types, one a position, centred on (x, y) and spaced
+# edge to edge
+proc mixedrow {types x y} {
     global strip
-    set n [llength $types]
+    set offsets {0.0}
+    for {set k 1} {$k < [llength $types]} {incr k} {
+        set left [lindex $types [expr {$k - 1}]]
+        set right [lindex $types $k]
+        lappend offsets [expr {[lindex $offsets end] + ([lindex $strip($left) 2] + \
+            [lindex $strip($right) 2]) / 2.0 + [stripgap $left $right]}]
+    }
+    set shift [expr {$x - [lindex $offsets end] / 2.0}]
     set xs {}
     set heads {}
     set edge 0
-    for {set k 0} {$k < $n} {incr k} {
-        lassign $strip([lindex $types $k]) device params width head e
-        set xk [expr {$x + ($k - ($n - 1) / 2.0) * $pitch}]
-        place [lindex $types $k] $device [dict merge [sky130::${device}_defaults] $params] $xk $y
+    foreach type $types offset $offsets {
+        lassign $strip($type) device params width head e
+        set xk [expr {round(($shift + $offset) * 200.0) / 200.0}]
+        place $type $device [dict merge [sky130::${device}_defaults] $params] $xk $y
         lappend xs $xk
         lappend heads $head
         set edge [expr {max($edge, $e)}]
@@ -435,15 +457,39 @@ proc others {n used} {
 proc draw_rarray {} {
     newcell medro_rarray
     set pitch 2.5
-    set xvss -73.0
-    set xvdd -74.5
-    set xref 73.0
-    set xvss2 74.5
 
-    # row A: R_T (12) and R_D (28) interleaved symmetrically, a dummy at each end
-    set rt {3 6 10 13 16 19 22 25 28 31 35 38}
-    set rd [lreverse [lrange [others 41 $rt] 1 end]]
-    set a [striprow rowa high 42 0 118 $pitch]
+    # row A: R_T (24 of 2.85 um) and R_D (14 of 0.69 um) interleaved symmetrically,
+    # R_D at both ends of the row so that its end rails clear R_T's drops
+    set rd {1 3 6 9 11 14 17 22 25 28 30 33 36 38}
+    set rt [lrange [others 39 $rd] 1 end]
+    set types {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend types [expr {$k in $rt ? "T" : "D"}]
+    }
+
+    # row A sits 0.48 um higher than row C, whose strips are shorter, so that their
+    # vss rails share one level
+    set a [mixedrow $types 0 118.48]
+    set rd [lreverse $rd]
+
+    # row B: R_H (27 of 2.85 um) spread symmetrically through R_G (62 of 1.45 um),
+    # a dummy of R_G's size at each end
+    set rh {2 6 9 12 16 19 23 26 29 33 36 39 43 45 47 51 54 57 61 64 67 71 74 77 81 84 88}
+    set rg [lrange [others 90 $rh] 1 end]
+    set types {}
+    for {set k 0} {$k < 91} {incr k} {
+        lappend types [expr {$k in $rh ? "H" : "G"}]
+    }
+    set b [mixedrow $types 0 0]
+
+    # straps beside row B
+    set xvss [expr {[xpos $b 0] - 4.25}]
+    set xvdd [expr {[xpos $b 0] - 5.75}]
+    set xref [expr {[xpos $b 90] + 4.25}]
+    set xvss2 [expr {[xpos $b 90] + 5.75}]
+    set xvx [expr {[xpos $b 90] + 3.0}]
+
+    # row A wiring
     set tend [chain $a $rt m2]
     set dend [chain $a $rd m3]
     drop $a [lindex $rd end] $dend m3 3 $xvss
@@ -452,39 +498,33 @@ proc draw_rarray {} {
     drop $a [lindex $rt 0] bottom m2 4 $xvdd
     drop $a [lindex $rt end] $tend m2 4 $xref
     drop $a [lindex $rd 0] bottom m3 4 $xref
-    drop $a 41 bottom m2 3 $xvss2
-    dummy $a 41 1
+    drop $a 39 bottom m2 3 $xvss2
+    dummy $a 39 1
 
-    # row B: R_H (13 high) spread symmetrically through R_G (41 generic), a dummy of
-    # each type at the ends
-    set rh {3 7 11 15 19 23 27 32 36 40 44 48 52}
-    set rg [lrange [others 55 $rh] 1 end]
-    set types [list generic]
-    for {set k 1} {$k < 55} {incr k} {
-        lappend types [expr {$k in $rh ? "high" : "generic"}]
-    }
-    lappend types high
-    set b [mixedrow $types 0 0 $pitch]
+    # row B wiring; R_G's chain ends at the bottom and R_H's at the top, so vx is
+    # strapped on third metal beside the row
     set gend [chain $b $rg m2]
     set hend [chain $b $rh m3]
     drop $b [lindex $rg 0] bottom m2 3 $xvdd
     drop $b [lindex $rh 0] bottom m3 4 $xvss
     drop $b 0 bottom m3 4 $xvss
     dummy $b 0 -1
-    drop $b 55 bottom m2 4 $xvss2
-    dummy $b 55 1
-    set xvx [expr {[xpos $b 55] + 3.0}]
+    drop $b 90 bottom m3 4 $xvss2
+    dummy $b 90 1
     drop $b [lindex $rg end] $gend m2 3 $xvx
     drop $b [lindex $rh end] $hend m3 3 $xvx
+    vwire m3 $xvx [level $b $gend 3] [level $b $hend 3] 0.4
+    via2 $xvx [level $b $gend 3]
+    via2 $xvx [level $b $hend 3]
 
     # substrate tap under row B
     set ytap [expr {[level $b bottom 5] - 0.2}]
-    ptap [expr {[xpos $b 0] + 1.0}] [expr {[xpos $b 55] - 1.0}] $ytap
+    ptap [expr {[xpos $b 0] + 1.0}] [expr {[xpos $b 90] - 1.0}] $ytap
     hwire m1 $xvss $xvss2 $ytap 0.4
 
-    # row C: R_B (25) beside R_C (4)
-    set xc0 80.0
-    set c [striprow rowc high 31 [expr {$xc0 + 15 * $pitch}] 118 $pitch]
+    # row C: R_B (25) beside R_C (4), right of the straps
+    set xc0 [expr {$xvss2 + 5.5}]
+    set c [striprow rowc B 31 [expr {$xc0 + 15 * $pitch}] 118 $pitch]
     set rb {}
     for {set k 1} {$k <= 25} {incr k} {lappend rb $k}
     chain $c $rb m2

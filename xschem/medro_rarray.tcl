@@ -4,13 +4,14 @@
 # Types out xschem/medro_rarray.sch as the unit strips that the layout draws, each
 # chain wired in series strip by strip. Run it from the project root after a change here.
 
-# Unit strips: one length per resistor type
-set highLength 96.5
-set genericWidth 1
-set genericLength 100
-
-# Strip counts
-set counts [dict create RT 12 RD 28 RG 41 RH 13 RB 25 RC 4]
+# Unit strips of each resistor: type, width, length and count
+set strips [dict create \
+    RT {high 2.85 97.52 24} \
+    RD {high 0.69 94.44 14} \
+    RG {generic 1.45 99.24 62} \
+    RH {high 2.85 94.78 27} \
+    RB {high 1.41 96.5 25} \
+    RC {high 1.41 96.5 4}]
 set refSide 30
 set refCount 4
 
@@ -23,29 +24,32 @@ proc label {x y net {flip 0}} {
     emit "C {devices/lab_pin.sym} $x $y 0 $flip {name=l[incr ::labelCount] lab=$net}"
 }
 
-# Draw one strip; its ends are at y - 30 and y + 30
-proc strip {type name x y body} {
+# Draw one strip of a resistor's size; its ends are at y - 30 and y + 30
+proc strip {resistor name x y body} {
+    lassign [dict get $::strips $resistor] type width length
     if {$type eq "high"} {
-        emit "C {sky130_fd_pr/res_high_po_1p41.sym} $x $y 0 0 {name=$name L=$::highLength model=res_high_po_1p41 spiceprefix=X mult=1}"
+        set size [string map {. p} [format %.2f $width]]
+        emit "C {sky130_fd_pr/res_high_po_$size.sym} $x $y 0 0 {name=$name L=$length model=res_high_po_$size spiceprefix=X mult=1}"
         label [expr {$x - 20}] $y $body
     } else {
-        emit "C {sky130_fd_pr/res_generic_po.sym} $x $y 0 0 {name=$name W=$::genericWidth L=$::genericLength model=res_generic_po spiceprefix=X mult=1}"
+        emit "C {sky130_fd_pr/res_generic_po.sym} $x $y 0 0 {name=$name W=$width L=$length model=res_generic_po spiceprefix=X mult=1}"
     }
 }
 
 # Draw a dummy strip with both ends and its body on vss
-proc dummy {type name x y} {
-    strip $type $name $x $y vss
+proc dummy {resistor name x y} {
+    strip $resistor $name $x $y vss
     label $x [expr {$y - 30}] vss
     label $x [expr {$y + 30}] vss
 }
 
-# Draw a series chain from x, entering at the top end of its first strip.
+# Draw a resistor's series chain from x, entering at the top end of its first strip.
 # Returns the x and y of the chain's last end.
-proc chain {type prefix count x y} {
+proc chain {resistor x y} {
+    set count [lindex [dict get $::strips $resistor] 3]
     for {set i 1} {$i <= $count} {incr i} {
         set here [expr {$x + 40 * ($i - 1)}]
-        strip $type $prefix$i $here $y vss
+        strip $resistor $resistor$i $here $y vss
         if {$i < $count} {
             set end [expr {$i % 2 ? $y + 30 : $y - 30}]
             wire $here $end [expr {$here + 40}] $end
@@ -70,21 +74,21 @@ foreach port {vdd vss rb_top rb_bot rc_a rc_b vref vx} {
     emit "C {devices/iopin.sym} -380 $y 0 0 {name=p[incr portCount] lab=$port}"
     incr y 30
 }
-note -400 -440 "Unit strips: res_high_po 1.41 x $highLength um (22.5 k), res_generic_po $genericWidth x $genericLength um (5.1 k). Every strip keeps its own two contact heads, which have no TC, so the schematic lists the strips the layout draws."
+note -400 -440 "Every strip keeps its own two contact heads, which have no TC, so the schematic lists the strips the layout draws. The widths cancel the poly CD shift of the transistor corner in the locked frequency: res_generic_po narrows as res_high_po widens."
 
 # Reference divider
 set y -560
-note 0 [expr {$y - 120}] "Reference divider: R_T 12 strips, R_D 28 strips, vref = 28/40 vdd, 2.0 uA at 1.8 V"
-dummy high RDUMA1 -40 $y
+note 0 [expr {$y - 120}] "Reference divider: R_T 24 strips of 2.85 x 97.52 um (270 k), R_D 14 strips of 0.69 x 94.44 um (630 k), vref = 0.700 vdd, 2.0 uA at 1.8 V"
+dummy RD RDUMA1 -40 $y
 label 0 [expr {$y - 70}] vdd
 wire 0 [expr {$y - 70}] 0 [expr {$y - 30}]
-lassign [chain high RT [dict get $counts RT] 0 $y] x end
+lassign [chain RT 0 $y] x end
 wire $x $end [expr {$x + 40}] $end
 label $x [expr {$end - 40}] vref
 wire $x [expr {$end - 40}] $x $end
-lassign [chain high RD [dict get $counts RD] [expr {$x + 40}] $y] x end
+lassign [chain RD [expr {$x + 40}] $y] x end
 tap $x $end vss
-dummy high RDUMA2 [expr {$x + 80}] $y
+dummy RD RDUMA2 [expr {$x + 80}] $y
 
 # Reference capacitor
 note 1800 [expr {$y - 120}] "C_REF: 4 MIM units of $refSide um, about 7.4 pF, hold vref against the input pair's kick at each dump"
@@ -97,34 +101,34 @@ for {set i 1} {$i <= $refCount} {incr i} {
 
 # Current pair into vx
 set y -260
-note 0 [expr {$y - 120}] "R_G 41 generic strips from vdd into vx, R_H 13 high strips from vx to vss. I_G/I_H = 0.60 at 27 C, where the TC1 of the two types cancel in I_H - I_G (1.72 uA at 1.8 V)."
-dummy generic RDUMB1 -40 $y
+note 0 [expr {$y - 120}] "R_G 62 generic strips of 1.45 x 99.24 um (213 k) from vdd into vx, R_H 27 high strips of 2.85 x 94.78 um (295 k) from vx to vss. I_G/I_H = 0.595 at 27 C, where the TC1 of the two types cancel in I_H - I_G (1.73 uA at 1.8 V)."
+dummy RG RDUMB1 -40 $y
 label 0 [expr {$y - 70}] vdd
 wire 0 [expr {$y - 70}] 0 [expr {$y - 30}]
-lassign [chain generic RG [dict get $counts RG] 0 $y] x end
+lassign [chain RG 0 $y] x end
 set join [expr {$x + 40}]
 wire $x $end $join $end
 label $join [expr {$end + 40}] vx
 wire $join $end $join [expr {$end + 40}]
 wire $join $end $join [expr {$y - 30}]
 wire $join [expr {$y - 30}] [expr {$join + 40}] [expr {$y - 30}]
-lassign [chain high RH [dict get $counts RH] [expr {$join + 40}] $y] x2 end2
+lassign [chain RH [expr {$join + 40}] $y] x2 end2
 tap $x2 $end2 vss
-dummy high RDUMB2 [expr {$x2 + 80}] $y
+dummy RG RDUMB2 [expr {$x2 + 80}] $y
 
 # Bias and nulling resistors
 set y 40
 note 0 [expr {$y - 120}] "R_B 25 strips (563 k): I_B about 0.45 uA. R_C 4 strips (90 k) beside it, the same device, so R_C/R_B = 0.16 holds at every corner."
 note 0 [expr {$y + 80}] "R_C/R_B from Low-voltage Tracking RC Compensated OTA, section 3.3, eq. 3.15, with PMOS M15/M16/M7: (1 + C_L/C_C) / (2 (1/sqrt(S15) - 1/sqrt(S16)) sqrt(S7 I7/I_B)). S15 = 1/13, S16 = 4/13, S7 = 8 and I7/I_B = 16 give gm7 R_B = 40.8, and a load of 8.4 pF on C_C = 1.5 pF gives 6.6/40.8 = 0.162."
-dummy high RDUMC1 -40 $y
+dummy RB RDUMC1 -40 $y
 tap 0 [expr {$y - 30}] rb_top left
-lassign [chain high RB [dict get $counts RB] 0 $y] x end
+lassign [chain RB 0 $y] x end
 tap $x $end rb_bot
 set x [expr {$x + 80}]
 tap $x [expr {$y - 30}] rc_a left
-lassign [chain high RC [dict get $counts RC] $x $y] x end
+lassign [chain RC $x $y] x end
 tap $x $end rc_b
-dummy high RDUMC2 [expr {$x + 80}] $y
+dummy RB RDUMC2 [expr {$x + 80}] $y
 
 # Write to the given path, or beside this script
 set path [lindex $argv 0]

@@ -83,9 +83,14 @@ dummy RD RDUMA1 -40 $y
 label 0 [expr {$y - 70}] vdd
 wire 0 [expr {$y - 70}] 0 [expr {$y - 30}]
 lassign [chain RT 0 $y] x end
-wire $x $end [expr {$x + 40}] $end
-label $x [expr {$end - 40}] vref
-wire $x [expr {$end - 40}] $x $end
+set join [expr {$x + 20}]
+wire $x $end $join $end
+if {$end != $y - 30} {
+    wire $join $end $join [expr {$y - 30}]
+}
+wire $join [expr {$y - 30}] [expr {$x + 40}] [expr {$y - 30}]
+label $join [expr {$y - 70}] vref
+wire $join [expr {$y - 70}] $join [expr {$y - 30}]
 lassign [chain RD [expr {$x + 40}] $y] x end
 tap $x $end vss
 dummy RD RDUMA2 [expr {$x + 80}] $y

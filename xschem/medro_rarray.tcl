@@ -83,7 +83,7 @@ dummy RD RDUMA1 -40 $y
 label 0 [expr {$y - 70}] vdd
 wire 0 [expr {$y - 70}] 0 [expr {$y - 30}]
 lassign [chain RT 0 $y] x end
-set join [expr {$x + 20}]
+set join [expr {$x + 10}]
 wire $x $end $join $end
 if {$end != $y - 30} {
     wire $join $end $join [expr {$y - 30}]

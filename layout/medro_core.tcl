@@ -583,7 +583,7 @@ proc draw_rarray {} {
     pin vss m3 $xvss 0
     pin vdd m3 $xvdd 0
     pin vref m3 $xref [expr {[lindex $ym 0] + 5.0}]
-    pin vx m2 $xvx [level $b $gend 3]
+    pin vx m2 [expr {$xvx - 1.0}] [level $b $gend 3]
     pin rb_top m2 [expr {[xpos $c 0] - 1.5}] [level $c bottom 4]
     pin rb_bot m2 $xcend [level $c top 3]
     pin rc_a m2 $xcend [level $c bottom 5]

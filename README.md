@@ -71,14 +71,32 @@ one.
 | Real-number model | model/medro_model.sv | vdd temp_c trim[5:0] clk_out freq_hz |
 
 The resistor array is written as the unit strips that the layout draws, because every strip
-keeps its own two contact heads, which have no temperature coefficient. Every res_high_po
-strip is 1.41 um by 96.5 um (22.5 kohm) and every res_generic_po strip 1 um by 100 um
-(5.1 kohm). R_T and R_D have 12 and 28 strips, so vref is 0.700 vdd by count. R_G has 41
-generic strips and R_H 13 high strips, which sets I_G/I_H to 0.60 at 27 C. The rpair bench
-measures the pair's difference current on these strips over temperature at every corner,
-and 0.60 keeps the worst drift of the pair alone between -1.1 and -1.8% (schematic, rpair
-at tt, ss and ff, 2026-12-25). The array also holds C_REF on vref, four 30 um MIM units of
-about 7.4 pF in all, which hold the reference against the input pair's kick at each dump.
+keeps its own two contact heads, which have no temperature coefficient.
+
+| Resistor | Device | Strip W x L (um) | Strips | Value at tt, 27 C |
+|---|---|---|---|---|
+| R_T | res_high_po | 2.85 x 97.52 | 24 | 270 kohm |
+| R_D | res_high_po | 0.69 x 94.44 | 14 | 630 kohm |
+| R_G | res_generic_po | 1.45 x 99.24 | 62 | 213 kohm |
+| R_H | res_high_po | 2.85 x 94.78 | 27 | 295 kohm |
+| R_B | res_high_po | 1.41 x 96.5 | 25 | 563 kohm |
+| R_C | res_high_po | 1.41 x 96.5 | 4 | 90 kohm |
+
+The kit ties the poly CD to the transistor corner. At ss it narrows res_generic_po and
+widens res_high_po, so R_G rises and R_H falls, and both raise the frequency. The widths
+are chosen so that the divider takes this back: R_D is narrower than R_T, so vref falls at
+ss and rises at ff. The condition, to first order, is 1/w_D - 1/w_T = 1/w_H + 2r/w_G with
+r = I_G/I_H. vref is 0.700 vdd at tt by design, including the heads, and reads 0.6975 and
+0.7026 vdd at ss and ff (rpair, extracted, 2026-12-26). With the passives held, the locked
+frequency at code 100000 then moves by less than 0.25% between ss and ff transistors at
+every passive corner, where the same sweep read 9.4 to 10.0% with 1.41 um high strips and
+1 um generic strips (`make sweep`, extracted core, 2026-12-26, doc/sweep.md).
+
+R_G and R_H set I_G/I_H to 0.595 at 27 C. The rpair bench measures the pair's difference
+current over temperature at every corner, and 0.595 keeps the worst drift of the pair
+alone between -1.3 and -1.6% (extracted, rpair at tt, ss and ff, 2026-12-26). The array
+also holds C_REF on vref, four 30 um MIM units of about 7.4 pF in all, which hold the
+reference against the input pair's kick at each dump.
 
 The switched-capacitor network also holds C_int (20 pF, vctrl to vx) and a 10 pF shunt on
 vx (C_VX). The relaxation core filters vctrl with R_F and C_F before its V-to-I and
@@ -181,10 +199,10 @@ with estimated wire loads.
 |---|---|---|---|---|---|
 | medro_bias | 3,778 | 336 | clean | match | bias_cell_start 6.0, 8.5, 5.5 us (at most 20) |
 | medro_ota | 7,383 | 340 | clean | match | ota_buffer_pm 66.0, 70.4, 62.3 deg at the worse supply (at least 55) |
-| medro_rarray | 56,122 | 607 | clean | match | rarray_vref 0.700 at every corner (0.693 to 0.707) |
+| medro_rarray | 91,691 | 786 | clean | match | rarray_vref 0.700, 0.697, 0.703 (0.693 to 0.707) |
 
-These figures are from `signoff run` on each cell's configuration (2026-12-25, SIGNOFF PASS
-each). The picture below is `doc/medro_core.png`, made by `make layout-png`.
+These figures are from `signoff run` on each cell's configuration (2026-12-25, and
+2026-12-26 for medro_rarray, SIGNOFF PASS each). The picture below is `doc/medro_core.png`, made by `make layout-png`.
 
 ![Drawn core](doc/medro_core.png)
 

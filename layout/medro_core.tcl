@@ -317,8 +317,7 @@ proc draw_ota {} {
 # Unit strips of each resistor: generator, parameters, width, head centre and head
 # edge from the centre. The widths cancel the transistor corner's poly CD shift in the
 # locked frequency, because res_generic_po narrows where res_high_po widens.
-set strip(T) {sky130_fd_pr__res_high_po_2p85 {l 97.52 guard 0} 2.85 49.76 50.78}
-set strip(D) {sky130_fd_pr__res_high_po_0p69 {l 94.44 guard 0} 0.69 48.22 49.27}
+set strip(T) {sky130_fd_pr__res_high_po_1p41 {l 96.5 guard 0} 1.41 49.25 50.3}
 set strip(H) {sky130_fd_pr__res_high_po_2p85 {l 94.78 guard 0} 2.85 48.39 49.41}
 set strip(G) {sky130_fd_pr__res_generic_po {w 1.45 l 99.24 guard 0} 1.45 50.70 51.75}
 set strip(B) {sky130_fd_pr__res_high_po_1p41 {l 96.5 guard 0} 1.41 49.25 50.3}
@@ -458,19 +457,11 @@ proc draw_rarray {} {
     newcell medro_rarray
     set pitch 2.5
 
-    # row A: R_T (24 of 2.85 um) and R_D (14 of 0.69 um) interleaved symmetrically,
-    # R_D at both ends of the row so that its end rails clear R_T's drops
-    set rd {1 3 6 9 11 14 17 22 25 28 30 33 36 38}
-    set rt [lrange [others 39 $rd] 1 end]
-    set types {}
-    for {set k 0} {$k < 40} {incr k} {
-        lappend types [expr {$k in $rt ? "T" : "D"}]
-    }
-
-    # row A sits 0.48 um higher than row C, whose strips are shorter, so that their
-    # vss rails share one level
-    set a [mixedrow $types 0 118.48]
-    set rd [lreverse $rd]
+    # row A: R_T (12) and R_D (28) interleaved symmetrically, a dummy at each end. Both
+    # have one width, so vref stays 28/40 vdd whatever the poly CD.
+    set rt {3 6 10 13 16 19 22 25 28 31 35 38}
+    set rd [lreverse [lrange [others 41 $rt] 1 end]]
+    set a [striprow rowa T 42 0 118 $pitch]
 
     # row B: R_H (27 of 2.85 um) spread symmetrically through R_G (62 of 1.45 um),
     # a dummy of R_G's size at each end
@@ -498,8 +489,8 @@ proc draw_rarray {} {
     drop $a [lindex $rt 0] bottom m2 4 $xvdd
     drop $a [lindex $rt end] $tend m2 4 $xref
     drop $a [lindex $rd 0] bottom m3 4 $xref
-    drop $a 39 bottom m2 3 $xvss2
-    dummy $a 39 1
+    drop $a 41 bottom m2 3 $xvss2
+    dummy $a 41 1
 
     # row B wiring; R_G's chain ends at the bottom and R_H's at the top, so vx is
     # strapped on third metal beside the row

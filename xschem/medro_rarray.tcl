@@ -6,8 +6,8 @@
 
 # Unit strips of each resistor: type, width, length and count
 set strips [dict create \
-    RT {high 2.85 97.52 24} \
-    RD {high 0.69 94.44 14} \
+    RT {high 1.41 96.5 12} \
+    RD {high 1.41 96.5 28} \
     RG {generic 1.45 99.24 62} \
     RH {high 2.85 94.78 27} \
     RB {high 1.41 96.5 25} \
@@ -78,7 +78,7 @@ note -400 -440 "Every strip keeps its own two contact heads, which have no TC, s
 
 # Reference divider
 set y -560
-note 0 [expr {$y - 120}] "Reference divider: R_T 24 strips of 2.85 x 97.52 um (270 k), R_D 14 strips of 0.69 x 94.44 um (630 k), vref = 0.700 vdd, 2.0 uA at 1.8 V"
+note 0 [expr {$y - 120}] "Reference divider: R_T 12 strips, R_D 28 strips of 1.41 x 96.5 um, vref = 28/40 vdd whatever the poly CD, 2.0 uA at 1.8 V"
 dummy RD RDUMA1 -40 $y
 label 0 [expr {$y - 70}] vdd
 wire 0 [expr {$y - 70}] 0 [expr {$y - 30}]

@@ -13,6 +13,9 @@ set jobs [expr {[info exists env(CROSSINGS_JOBS)] ? $env(CROSSINGS_JOBS) : 2}]
 set crossings {slow_cold fast_hot_low slow_rc_low fast_rc_high}
 set dies {trim_ss_low trim_ff_high trim_tt_low trim_tt_high}
 set plan [list {bias restart ota_pm rpair cs relax osc} $crossings {range trim} $dies]
+
+# The trim runs at the dies' own trim point alone, 27 C and 1.8 V
+set options {trim {--at temp=27 --at vdd=1.8}}
 if {[info exists env(CROSSINGS_ONLY)]} {
     set plan [lrange $plan {*}[expr {$env(CROSSINGS_ONLY) eq "dies" ? {2 3} : {0 1}}]]
 }
@@ -20,7 +23,8 @@ set pairs {}
 foreach {benches corners} $plan {
     foreach bench $benches {
         foreach corner $corners {
-            lappend pairs [list $bench $corner]
+            lappend pairs [list $bench $corner [expr {[dict exists $options $bench] && $corner in $dies \
+                ? [dict get $options $bench] : {}}]]
         }
     }
 }

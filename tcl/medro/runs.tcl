@@ -9,7 +9,7 @@ namespace eval ::medro::runs {
 }
 
 # Run signoff sim for each {bench corner} pair of a configuration, a few at a time, each into a
-# folder of its own under out. Returns, for each pair, its exit status, what it printed and the
+# folder of its own under out. A third element of a pair adds options (--at temp=27). Returns, for each pair, its exit status, what it printed and the
 # rows of signoff's table.
 proc ::medro::runs::sims {config pairs out {jobs 2}} {
     variable running
@@ -33,10 +33,10 @@ proc ::medro::runs::sims {config pairs out {jobs 2}} {
 # Start one run in the background
 proc ::medro::runs::start {config pair out} {
     variable results
-    lassign $pair bench corner
+    lassign $pair bench corner options
     set folder [file join $out $bench-$corner]
-    set channel [open |[list signoff sim $config $bench --corner $corner --samples 0 \
-        --out $folder 2>@1] r]
+    set channel [open |[list signoff sim $config $bench --corner $corner --samples 0 -j 1 \
+        {*}$options --out $folder 2>@1] r]
     fconfigure $channel -blocking 0
     dict set results $pair [dict create status {} output {} rows {} folder $folder]
     fileevent $channel readable [list ::medro::runs::collect $channel $pair]
@@ -67,7 +67,7 @@ proc ::medro::runs::collect {channel pair} {
     }
     dict set results $pair status $status
     dict set results $pair rows $rows
-    puts "runs: [join $pair { at }] [expr {$status ? "failed" : "done"}]"
+    puts "runs: [join [lrange $pair 0 1] { at }] [expr {$status ? "failed" : "done"}]"
     flush stdout
     incr running -1
 }

@@ -75,26 +75,27 @@ keeps its own two contact heads, which have no temperature coefficient.
 
 | Resistor | Device | Strip W x L (um) | Strips | Value at tt, 27 C |
 |---|---|---|---|---|
-| R_T | res_high_po | 2.85 x 97.52 | 24 | 270 kohm |
-| R_D | res_high_po | 0.69 x 94.44 | 14 | 630 kohm |
+| R_T | res_high_po | 1.41 x 96.5 | 12 | 270 kohm |
+| R_D | res_high_po | 1.41 x 96.5 | 28 | 630 kohm |
 | R_G | res_generic_po | 1.45 x 99.24 | 62 | 213 kohm |
 | R_H | res_high_po | 2.85 x 94.78 | 27 | 295 kohm |
 | R_B | res_high_po | 1.41 x 96.5 | 25 | 563 kohm |
 | R_C | res_high_po | 1.41 x 96.5 | 4 | 90 kohm |
 
 The kit ties the poly CD to the transistor corner. At ss it narrows res_generic_po and
-widens res_high_po, so R_G rises and R_H falls, and both raise the frequency. The widths
-are chosen so that the divider takes this back: R_D is narrower than R_T, so vref falls at
-ss and rises at ff. The condition, to first order, is 1/w_D - 1/w_T = 1/w_H + 2r/w_G with
-r = I_G/I_H. vref is 0.700 vdd at tt by design, including the heads, and reads 0.6975 and
-0.7026 vdd at ss and ff (rpair, extracted, 2026-12-26). With the passives held, the locked
-frequency at code 100000 then moves by less than 0.25% between ss and ff transistors at
-every passive corner, where the same sweep read 9.4 to 10.0% with 1.41 um high strips and
-1 um generic strips (`make sweep`, extracted core, 2026-12-26, doc/sweep.md).
+widens res_high_po, so R_G rises and R_H falls, and both raise the frequency. With 1 um
+generic strips and 1.41 um high strips the locked frequency at code 100000 moved by 9.4 to
+10.0% from ss to ff transistors with the passives held. R_G and R_H are therefore drawn
+wider, which leaves a spread of 5.4 to 5.6% (`make sweep`, doc/sweep.md). R_T and R_D
+keep one width, so vref is 28/40 vdd whatever the CD. The shift that remains is kept on
+purpose: a CD-neutral array (R_D narrower than R_T) moves the locked corners ss and ff
+apart by 1.77:1 at code 100000, which the 6-bit trim DAC cannot span with every step at
+or under 1.0% (design failure note on the poly CD and the locked corners, and the poly CD
+attempts in doc/attempts/).
 
 R_G and R_H set I_G/I_H to 0.595 at 27 C. The rpair bench measures the pair's difference
 current over temperature at every corner, and 0.595 keeps the worst drift of the pair
-alone between -1.3 and -1.6% (extracted, rpair at tt, ss and ff, 2026-12-26). The array
+alone between -1.2 and -1.7% (extracted, rpair at tt, ss and ff, 2026-12-26). The array
 also holds C_REF on vref, four 30 um MIM units of about 7.4 pF in all, which hold the
 reference against the input pair's kick at each dump.
 

@@ -23,7 +23,10 @@ C(63)/C(0) of about 1.72. Transistors at tt with high or low passives already ha
 spread before the change. The sign-off corners did not show it.
 
 ## Fix
-Not made in the array. The model needs the divider ratio of each corner, computed from the
-drawn widths and the kit's CD shift rather than measured, so that a miscounted divider
-still shows. The trim range needs a span of at least about 1.8 to hold both corners
-without the CD shift, or the array has to keep part of its CD sensitivity.
+The array keeps part of its CD sensitivity, in the direction that the locked corners need.
+R_T and R_D go back to one width (1.41 um), so vref is 28/40 vdd at every corner and the
+model's ratio of 0.70 holds again. R_H stays at 2.85 um and R_G at 1.45 um, which leaves a
+shift of about +2.7% at ss and -2.7% at ff instead of 4.7%. The trim DAC was widened at the
+same time to every step at or under 1.0% (the trim span attempts), which gives about 1.36 and
+1.30 for C(32)/C(0) at ss and C(63)/C(32) at ff. The second poly CD attempt gives the
+figures.

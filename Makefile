@@ -6,7 +6,7 @@ NETDIR   := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlist generated layout layout-png plots test run crossings logic lint flow retune model records clean
+.PHONY: all setup netlist generated layout layout-png plots test run crossings logic lint flow retune model records sigma clean
 all: netlist generated layout
 
 setup:
@@ -81,6 +81,15 @@ model:
 # in doc/records.md and doc/records/, outside CI
 records: setup all
 	tclsh model/records.tcl
+
+# Frequency mismatch sigma by source at tt, 12 samples each, outside CI (the lock runs take
+# more than an hour of one core). The OTA, R_T and R_D act through the level of vx and are
+# read by the faster vx_level bench; add ota, rt or rd to SIGMA_SOURCES to lock them too.
+SIGMA_SOURCES ?= rh rg cs all
+sigma: setup all
+	signoff sim benches/sigma.toml vx_gain --corner tt --out build/sigma/gain
+	signoff sim benches/sigma.toml vx_level --corner tt --samples 12 -j 2 --out build/sigma/level
+	MEDRO_SIGMA_SOURCES="$(SIGMA_SOURCES)" signoff sim benches/sigma.toml sigma --corner tt --samples 12 -j 2 --out build/sigma/lock
 
 clean:
 	rm -rf build

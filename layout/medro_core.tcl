@@ -191,9 +191,9 @@ proc draw_ota {} {
     hwire m2 [col $row 2] [col $row 22] $yout 0.6
     hwire m3 [col $row 6] [col $row 18] $ytail 0.6
 
-    # input pair as eight fingers of W = 4 about shared sources, M1 (a) and M2 (b) in
+    # input pair as eight fingers of W = 8 about shared sources, M1 (a) and M2 (b) in
     # the order a b b a a b b a, so a drains on columns 0, 4, 8 and b drains on 2, 6
-    set pair [mos pair sky130_fd_pr__nfet_01v8 0 10 4 8 8 {b}]
+    set pair [mos pair sky130_fd_pr__nfet_01v8 0 12 8 4 8 {b}]
     set yp [dict get $pair y]
     foreach k {1 3 5 7} {
         via1 [col $pair $k] $yp
@@ -226,8 +226,10 @@ proc draw_ota {} {
     }
     hwire m3 [finger $pair 1] $xin $ygateb 0.4
 
-    # mirror M3 (a) and M4 (b) as two fingers each in the order a b b a
-    set mirror [mos mirror sky130_fd_pr__pfet_01v8_lvt 0 31 3.75 5 4 {t}]
+    # mirror M3 (a) and M4 (b) as two fingers each in the order a b b a. Their area sets
+    # the mirror's share of the offset, so they are as long as the lvt model's last bin
+    # allows at the W/L that M7's current density needs.
+    set mirror [mos mirror sky130_fd_pr__pfet_01v8_lvt 0 31 15 20 4 {t}]
     set ym [dict get $mirror y]
     set wm [dict get $mirror w]
     gatebar $mirror top 0 3
@@ -258,14 +260,14 @@ proc draw_ota {} {
         via1 [col $pair $k] $yp
         vwire m2 [col $pair $k] $yp $ya
     }
-    hwire m2 [col $pair 0] [col $pair 8] $ya
+    hwire m2 [expr {min([col $pair 0], [col $mirror 0])}] [expr {max([col $pair 8], [col $mirror 4])}] $ya
     foreach k {2 6} {
         via1 [col $pair $k] $yp
         vwire m2 [col $pair $k] $yp $ycross
         via2 [col $pair $k] $ycross
         vwire m3 [col $pair $k] $ycross $yb 0.4
     }
-    hwire m3 [col $pair 2] [col $pair 6] $yb 0.4
+    hwire m3 [col $pair 2] [expr {max([col $pair 6], [dict get $m7 x])}] $yb 0.4
 
     # mirror drains: a to the mirror bus, b and M7's gate to rc_a
     foreach k {0 4} {
@@ -280,7 +282,7 @@ proc draw_ota {} {
     vwire m2 [dict get $m7 x] $yb [dict get $m7 bottom]
 
     # M7 drain to the out trunk, right of the pair
-    set xtrunk [expr {$xin + 1.5}]
+    set xtrunk [expr {max($xin, [col $mirror 4], [dict get $m7 right]) + 1.5}]
     via1 [col $m7 1] $y7
     hwire m2 [col $m7 1] $xtrunk $y7
     vwire m2 $xtrunk $yout $y7 0.4

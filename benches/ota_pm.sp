@@ -33,7 +33,7 @@ xrelax vdd_core 0 out vbn vbp osc medro_relax
 brep_g rep_g 0 v=v(inn)
 brep_d rep_d 0 v=min(v(xota.mirror), v(rc_a))
 brep_s rep_s 0 v=v(xota.tail)
-xrep rep_d rep_g rep_s 0 sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrep rep_d rep_g rep_s 0 sky130_fd_pr__nfet_01v8 L=8 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .control
 set num_threads=1

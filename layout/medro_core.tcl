@@ -191,9 +191,9 @@ proc draw_ota {} {
     hwire m2 [col $row 2] [col $row 22] $yout 0.6
     hwire m3 [col $row 6] [col $row 18] $ytail 0.6
 
-    # input pair as eight fingers of W = 8 about shared sources, M1 (a) and M2 (b) in
+    # input pair as eight fingers of W = 4 about shared sources, M1 (a) and M2 (b) in
     # the order a b b a a b b a, so a drains on columns 0, 4, 8 and b drains on 2, 6
-    set pair [mos pair sky130_fd_pr__nfet_01v8 0 12 8 4 8 {b}]
+    set pair [mos pair sky130_fd_pr__nfet_01v8 0 10 4 8 8 {b}]
     set yp [dict get $pair y]
     foreach k {1 3 5 7} {
         via1 [col $pair $k] $yp
@@ -226,10 +226,8 @@ proc draw_ota {} {
     }
     hwire m3 [finger $pair 1] $xin $ygateb 0.4
 
-    # mirror M3 (a) and M4 (b) as two fingers each in the order a b b a. Their area sets
-    # the mirror's share of the offset, so they are as long as the lvt model's last bin
-    # allows at the W/L that M7's current density needs.
-    set mirror [mos mirror sky130_fd_pr__pfet_01v8_lvt 0 31 15 20 4 {t}]
+    # mirror M3 (a) and M4 (b) as two fingers each in the order a b b a
+    set mirror [mos mirror sky130_fd_pr__pfet_01v8_lvt 0 31 3.75 5 4 {t}]
     set ym [dict get $mirror y]
     set wm [dict get $mirror w]
     gatebar $mirror top 0 3
@@ -260,14 +258,14 @@ proc draw_ota {} {
         via1 [col $pair $k] $yp
         vwire m2 [col $pair $k] $yp $ya
     }
-    hwire m2 [expr {min([col $pair 0], [col $mirror 0])}] [expr {max([col $pair 8], [col $mirror 4])}] $ya
+    hwire m2 [col $pair 0] [col $pair 8] $ya
     foreach k {2 6} {
         via1 [col $pair $k] $yp
         vwire m2 [col $pair $k] $yp $ycross
         via2 [col $pair $k] $ycross
         vwire m3 [col $pair $k] $ycross $yb 0.4
     }
-    hwire m3 [col $pair 2] [expr {max([col $pair 6], [dict get $m7 x])}] $yb 0.4
+    hwire m3 [col $pair 2] [col $pair 6] $yb 0.4
 
     # mirror drains: a to the mirror bus, b and M7's gate to rc_a
     foreach k {0 4} {
@@ -282,7 +280,7 @@ proc draw_ota {} {
     vwire m2 [dict get $m7 x] $yb [dict get $m7 bottom]
 
     # M7 drain to the out trunk, right of the pair
-    set xtrunk [expr {max($xin, [col $mirror 4], [dict get $m7 right]) + 1.5}]
+    set xtrunk [expr {$xin + 1.5}]
     via1 [col $m7 1] $y7
     hwire m2 [col $m7 1] $xtrunk $y7
     vwire m2 $xtrunk $yout $y7 0.4
@@ -317,11 +315,11 @@ proc draw_ota {} {
 # Resistor array
 
 # Unit strips of each resistor: generator, parameters, width, head centre and head
-# edge from the centre. The widths cancel the transistor corner's poly CD shift in the
-# locked frequency, because res_generic_po narrows where res_high_po widens.
+# edge from the centre. R_H and R_G are wide enough to take most of the transistor
+# corner's poly CD shift out of the locked frequency, and R_T and R_D share one width.
 set strip(T) {sky130_fd_pr__res_high_po_1p41 {l 96.5 guard 0} 1.41 49.25 50.3}
-set strip(H) {sky130_fd_pr__res_high_po_2p85 {l 94.78 guard 0} 2.85 48.39 49.41}
-set strip(G) {sky130_fd_pr__res_generic_po {w 1.45 l 99.24 guard 0} 1.45 50.70 51.75}
+set strip(H) {sky130_fd_pr__res_high_po_2p85 {l 94.97 guard 0} 2.85 48.485 49.505}
+set strip(G) {sky130_fd_pr__res_generic_po {w 1.13 l 76.6 guard 0} 1.13 39.38 40.43}
 set strip(B) {sky130_fd_pr__res_high_po_1p41 {l 96.5 guard 0} 1.41 49.25 50.3}
 
 # Edge-to-edge gap between two neighbouring strips
@@ -465,7 +463,7 @@ proc draw_rarray {} {
     set rd [lreverse [lrange [others 41 $rt] 1 end]]
     set a [striprow rowa T 42 0 118 $pitch]
 
-    # row B: R_H (27 of 2.85 um) spread symmetrically through R_G (62 of 1.45 um),
+    # row B: R_H (27 of 2.85 um) spread symmetrically through R_G (62 of 1.13 um),
     # a dummy of R_G's size at each end
     set rh {2 6 9 12 16 19 23 26 29 33 36 39 43 45 47 51 54 57 61 64 67 71 74 77 81 84 88}
     set rg [lrange [others 90 $rh] 1 end]

@@ -372,7 +372,7 @@ test warm-1 {the map expects the mid-code frequency at code 32 and more at code 
     list [medro::bench::expected 32] [expr {[medro::bench::expected 0] / $ratio}]
 } -cleanup {
     unset ::env(SIGNOFF_PROCESS)
-} -match near -result {{1.278 1.278} 1e-9}
+} -match near -result {{1.284 1.284} 1e-9}
 
 test warm-2 {a corner not in the table, or none, takes the typical lock point} -setup {
     set ::env(SIGNOFF_PROCESS) sf

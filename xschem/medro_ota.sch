@@ -7,13 +7,12 @@ E {}
 T {Tracking-compensated OTA} -200 -800 0 0 0.5 0.5 {}
 T {First stage} -200 -720 0 0 0.3 0.3 {}
 T {Second stage} 700 -720 0 0 0.3 0.3 {}
-T {M3, M4 lvt W/L 30/20:
-W/L for headroom at ss and
-M7's current density, area
-for offset} -200 -580 0 0 0.2 0.2 {}
-T {M1, M2 W/L 32/4: near weak
-inversion, so gm holds the
-mirror's offset down} 440 -320 0 0 0.2 0.2 {}
+T {M3, M4 lvt W/L 7.5/5:
+headroom at ss, L for
+first-stage gain} -200 -580 0 0 0.2 0.2 {}
+T {M1, M2 W/L 16/8: weak
+inversion for gm, area
+for offset} 440 -320 0 0 0.2 0.2 {}
 T {M5A-F: 6x NMOS unit W/L 2/8, tail 6 I_B} -40 420 0 0 0.2 0.2 {}
 T {M7 lvt W/L 8/1, same type as M15/M16: gm7 tracks 1/R_B;
 L=1 keeps the R_C C_1 pole above the unity-gain frequency.
@@ -128,13 +127,13 @@ C {devices/iopin.sym} 1100 -420 0 0 {name=p7 lab=rc_b}
 C {devices/ipin.sym} -200 230 0 0 {name=p8 lab=vbn}
 C {devices/lab_wire.sym} 120 -440 0 0 {name=l1 lab=mirror}
 C {devices/lab_wire.sym} 220 -100 0 0 {name=l2 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -560 0 1 {name=M3 W=30 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -560 0 1 {name=M3 W=7.5 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -560 0 0 {name=l3 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -560 0 0 {name=M4 W=30 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -560 0 0 {name=M4 W=7.5 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -560 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=M1 W=32 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=M1 W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -300 0 1 {name=M2 W=32 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -300 0 1 {name=M2 W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -560 0 0 {name=M7 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -560 0 1 {name=l7 lab=vdd}

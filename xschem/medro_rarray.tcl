@@ -8,8 +8,8 @@
 set strips [dict create \
     RT {high 1.41 96.5 12} \
     RD {high 1.41 96.5 28} \
-    RG {generic 1.45 99.24 62} \
-    RH {high 2.85 94.78 27} \
+    RG {generic 1.13 76.6 62} \
+    RH {high 2.85 94.97 27} \
     RB {high 1.41 96.5 25} \
     RC {high 1.41 96.5 4}]
 set refSide 30
@@ -106,7 +106,7 @@ for {set i 1} {$i <= $refCount} {incr i} {
 
 # Current pair into vx
 set y -260
-note 0 [expr {$y - 120}] "R_G 62 generic strips of 1.45 x 99.24 um (213 k) from vdd into vx, R_H 27 high strips of 2.85 x 94.78 um (295 k) from vx to vss. I_G/I_H = 0.595 at 27 C, where the TC1 of the two types cancel in I_H - I_G (1.73 uA at 1.8 V)."
+note 0 [expr {$y - 120}] "R_G 62 generic strips of 1.13 x 76.6 um (213 k) from vdd into vx, R_H 27 high strips of 2.85 x 94.97 um (296 k) from vx to vss. I_G/I_H = 0.595 at 27 C, where the TC1 of the two types cancel in I_H - I_G (1.73 uA at 1.8 V)."
 dummy RG RDUMB1 -40 $y
 label 0 [expr {$y - 70}] vdd
 wire 0 [expr {$y - 70}] 0 [expr {$y - 30}]

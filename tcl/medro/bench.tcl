@@ -38,9 +38,9 @@ namespace eval ::medro::bench {
     # growing by supply_tempco each kelvin), and the code 0 capacitance that fits the corner on
     # the design's map (fF)
     variable lockPoints {
-        tt {f_mid 0.951 vctrl 0.819 slope 0.213 tempco -0.00040 supply 0.034 supply_tempco 0.00028 zero 1278}
-        ss {f_mid 0.773 vctrl 0.897 slope 0.272 tempco -0.00044 supply 0.034 supply_tempco 0.00028 zero 1176}
-        ff {f_mid 1.278 vctrl 0.753 slope 0.165 tempco -0.00036 supply 0.034 supply_tempco 0.00028 zero 1372}
+        tt {f_mid 0.955 vctrl 0.819 slope 0.213 tempco -0.00040 supply 0.034 supply_tempco 0.00028 zero 1278}
+        ss {f_mid 0.777 vctrl 0.897 slope 0.272 tempco -0.00044 supply 0.034 supply_tempco 0.00028 zero 1176}
+        ff {f_mid 1.284 vctrl 0.753 slope 0.165 tempco -0.00036 supply 0.034 supply_tempco 0.00028 zero 1372}
     }
 }
 

@@ -6,8 +6,10 @@ it and worked cases by hand from the kit's model cards. The first landing was th
 as netlists and waveforms, and four of its benches were run longer or from other states
 than their rows use, which found cases 9 to 12. The plan's revision that mends them was
 reviewed once more, which found cases 13 to 17. Cases 18 to 21 came from reading the plan
-against the specification. The last column names the sign-off row, bench or part that
-covers each case.
+against the specification. The built oscillator was later run longer, from other states and
+on dies that the locked corners do not pair, and the plan for the whole macro was reviewed
+by hand, which found cases 22 to 26. The last column names the sign-off row, bench or part
+that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +173,50 @@ covers each case.
      - Breaks freq by 0.1% on paper
      - The budget carries the residual, and the resistor pair's share is held to -1.7%
      - freq at every corner; the datasheet's budget is not written yet
+   * - 22
+     - Trim pins power the disabled domain. The segment decoder passes trim5 through lvt
+       transmission gates whose bodies sit on vdd_core, so with ena low and trim5 high the
+       pins forward-bias into the collapsed well and vdd_core settles near 1 V.
+     - Off current of several uA against 200 nA; the supply ramp with ena low fails
+     - The trim pins are gated with run on vdd in medro_enable, so they reach medro_sc low
+       while disabled
+     - Not built yet: comes with the enable input and medro_enable, with the off-current
+       row at codes 0, 31, 32 and 63
+   * - 23
+     - lvt devices on the always-on supply. With clk_out held low, medro_buf's lvt PMOS are
+       off across 1.98 V and leak about 8 uA at ff, 125 C.
+     - Off current far above 200 nA at ff
+     - pfet_01v8_hvt or long channels for every device that is off across the full supply
+       while disabled, and an hvt header
+     - Not built yet: comes with the enable input, with the off-current row at every corner
+   * - 24
+     - Idle-unit parasitics on the drawn C_S. A parasitic share p on an idle unit's switched
+       plate lowers f at code 32 by about 0.31p against code 63, which re-sizing the fixed
+       plate cannot recover.
+     - osc_typ or trim_range at ff fails on the drawn network
+     - Switches at each unit, and estimated wire loads in medro_sc's schematic now (72 fF on
+       each sampling node, 0.85 fF on each unit's switched plate), with the units re-sized
+       on them. The drawn network's own extraction comes when it is drawn
+     - cs bench on the schematic with the wire loads (cs_span, cs_step_max, cs_step_min),
+       osc_typ, trim_range
+   * - 25
+     - A stopped core holds osc high, and the enable's storage has no power-up state, so a
+       supply ramp with ena low or a short ena pulse can put a long high pulse on clk_out.
+     - A false clock edge to the radio's timer
+     - run defined low after a supply ramp with ena low, and clk_out masked until the first
+       falling edge of osc after each wake
+     - Not built yet: comes with the enable input and its sequence benches
+   * - 26
+     - The transistor corner moves the locked frequency. The kit ties the poly CD to the
+       transistor corner and moves the two poly types in opposite directions, so at fixed
+       passives f at code 100000 moved 9.4 to 10.0% from ss to ff, and dies whose passives
+       lie against their transistors fell outside the trim range.
+     - Breaks trim_range and trim_residual on dies that the locked corners do not pair
+     - R_H drawn at 2.85 um and R_G at 1.13 um, which cuts the spread to 6.7 to 6.9%, and
+       the trim DAC widened to every step at or under 1.0%. The rest of the CD shift is kept,
+       because the locked corners need it: a CD-neutral array put the fast corner's code 63
+       above 1.00 MHz. Dies that stay outside the range are listed with their figures
+     - `make sweep` (doc/sweep.md), range and trim at the crossing dies with `make crossings`,
+       the row die_range in signoff/medro_dies.toml for the die it covers, and the dies
+       left out in signoff/pending
+

@@ -280,6 +280,22 @@ test kick-5 {a record that ends soon after the kick fails} -body {
     medro::model::kick_fit [lrange $times 0 2000] [lrange $deviations 0 2000] 1e-12
 } -returnCodes error -match glob -result {*ends less than 1.5 us after the kick*}
 
+test kick-6 {a response that rings back over zero takes its tail from the undershoot} -body {
+    lassign [kick_wave 6.0e10 30e-9 2.5e10 150e-9] times deviations
+    set deviations [lmap time $times deviation $deviations {
+        expr {$deviation + 0.6e-3 * exp(-pow(($time - 1.8e-6) / 200e-9, 2))}
+    }]
+    figures [medro::model::kick_fit $times $deviations 1e-12] {tail_gain tail_tau}
+} -match relative -result {{2.5e10 150e-9} 0.1}
+
+test kick-7 {a ringing response keeps a kick of the right size} -body {
+    lassign [kick_wave 6.0e10 30e-9 2.5e10 150e-9] times deviations
+    set deviations [lmap time $times deviation $deviations {
+        expr {$deviation + 0.6e-3 * exp(-pow(($time - 1.8e-6) / 200e-9, 2))}
+    }]
+    figures [medro::model::kick_fit $times $deviations 1e-12] {kick_gain kick_tau}
+} -match relative -result {{6.0e10 30e-9} 0.15}
+
 # Parameter files
 
 set plain [file join $cases model_params.txt]

@@ -310,8 +310,8 @@ proc ::medro::model::kick_fit {times deviations charge} {
         set tailTau [expr {500e-9 / log($early / $late)}]
         set tailGain [expr {-$early * exp(500e-9 / $tailTau) / $charge}]
     } else {
-        set tailTau 100e-9
-        set tailGain 0.0
+        lassign [undershoot $times $deviations $start $peakTime $peak] tailGain tailTau
+        set tailGain [expr {$tailGain / $charge}]
     }
 
     # Kick from its area and its peak, refined a few times since each depends on the other
@@ -324,10 +324,47 @@ proc ::medro::model::kick_fit {times deviations charge} {
     for {set pass 0} {$pass < 20} {incr pass} {
         set kickTau [expr {$kickArea / $kickGain}]
         set kickGain [expr {($peak / $charge + $tailGain * exp(-$delay / $tailTau)) * exp($delay / $kickTau)}]
+        if {$kickGain > 1e30} {
+            error "kick_fit: the kick's peak and area fit no exponential"
+        }
     }
     set kickTau [expr {$kickArea / $kickGain}]
     dict create kick_gain $kickGain kick_tau $kickTau tail_gain $tailGain tail_tau $tailTau \
         area $area start $start
+}
+
+# Tail of a response that rings back over zero before 1 us, as {amplitude tau}: an
+# exponential through the points where the undershoot has decayed by e and by e squared
+# from its deepest, where the kick has died away, taken back to the kick's start. An
+# undershoot under a hundredth of the peak gives no tail.
+proc ::medro::model::undershoot {times deviations start peakTime peak} {
+    set deepest 0.0
+    foreach time $times deviation $deviations {
+        if {$time > $peakTime && $deviation < $deepest} {
+            set deepest $deviation
+            set deepestTime $time
+        }
+    }
+    if {$deepest >= -0.01 * $peak} {
+        return [list 0.0 100e-9]
+    }
+    set points {}
+    set level [expr {$deepest / exp(1.0)}]
+    foreach time $times deviation $deviations {
+        if {$time > $deepestTime && $deviation >= $level && $deviation < 0.0} {
+            lappend points $time $deviation
+            if {[llength $points] == 4} {
+                break
+            }
+            set level [expr {$deviation / exp(1.0)}]
+        }
+    }
+    if {[llength $points] < 4} {
+        error "kick_fit: the undershoot never decays twice by e within the record"
+    }
+    lassign $points first firstLevel second secondLevel
+    set tau [expr {($second - $first) / log($firstLevel / $secondLevel)}]
+    list [expr {-$firstLevel * exp(($first - $start) / $tau)}] $tau
 }
 
 # Linear interpolation of a sampled signal at a time inside the record

@@ -77,16 +77,17 @@ keeps its own two contact heads, which have no temperature coefficient.
 |---|---|---|---|---|
 | R_T | res_high_po | 1.41 x 96.5 | 12 | 270 kohm |
 | R_D | res_high_po | 1.41 x 96.5 | 28 | 630 kohm |
-| R_G | res_generic_po | 1.45 x 99.24 | 62 | 213 kohm |
-| R_H | res_high_po | 2.85 x 94.78 | 27 | 295 kohm |
+| R_G | res_generic_po | 1.13 x 76.6 | 62 | 213 kohm |
+| R_H | res_high_po | 2.85 x 94.97 | 27 | 296 kohm |
 | R_B | res_high_po | 1.41 x 96.5 | 25 | 563 kohm |
 | R_C | res_high_po | 1.41 x 96.5 | 4 | 90 kohm |
 
 The kit ties the poly CD to the transistor corner. At ss it narrows res_generic_po and
 widens res_high_po, so R_G rises and R_H falls, and both raise the frequency. With 1 um
 generic strips and 1.41 um high strips the locked frequency at code 100000 moved by 9.4 to
-10.0% from ss to ff transistors with the passives held. R_G and R_H are therefore drawn
-wider, which leaves a spread of 5.4 to 5.6% (`make sweep`, doc/sweep.md). R_T and R_D
+10.0% from ss to ff transistors with the passives held. R_H is therefore drawn at 2.85 um
+and R_G a little wider, which leaves a spread of 6.7 to 6.9% (midcode bench, extracted
+core, 2026-12-26, and `make sweep`, doc/sweep.md). R_T and R_D
 keep one width, so vref is 28/40 vdd whatever the CD. The shift that remains is kept on
 purpose: a CD-neutral array (R_D narrower than R_T) moves the locked corners ss and ff
 apart by 1.77:1 at code 100000, which the 6-bit trim DAC cannot span with every step at
@@ -95,7 +96,8 @@ attempts in doc/attempts/).
 
 R_G and R_H set I_G/I_H to 0.595 at 27 C. The rpair bench measures the pair's difference
 current over temperature at every corner, and 0.595 keeps the worst drift of the pair
-alone between -1.2 and -1.7% (extracted, rpair at tt, ss and ff, 2026-12-26). The array
+alone between -1.2 and -1.7% at the three corners and within -1.8% at the low passives
+(extracted, rpair, 2026-12-26). The array
 also holds C_REF on vref, four 30 um MIM units of about 7.4 pF in all, which hold the
 reference against the input pair's kick at each dump.
 
@@ -126,10 +128,13 @@ its own unit, about 0.89% of C_S at the segment's first code, with groups of 1, 
 units and one extension unit that stays on in every higher segment. Every code therefore
 adds exactly one unit to the one below it or carries within one segment, so the code is
 monotonic by construction and the relative step stays nearly constant from code 0 to code
-63. At tt the steps lie between 0.84% and 0.90% of C_S over a span C(63)/C(0) of 1.72, and
-codes 0 and 63 lock at 1.253 and 0.731 MHz (schematic, cs and range benches, 2026-12-25). Code 100000 is the start of
-segment 4 and locks near 0.955 MHz at typical, low in the osc_typ window, because nearly all
-of the range's margin is needed on the fast side.
+63. The units are as large as a step of at most 1.0% of C_S allows at ss, where the cap
+corner makes the steps widest, because trim_residual takes half the larger step next to the
+chosen code. At tt the steps lie between 0.84% and 0.95% of C_S, and C(32)/C(0) and
+C(63)/C(32) are 1.324 and 1.327 (schematic C_S bench with estimated wire loads, 12
+samples, 2026-12-26). Code 100000 is the start of segment 4 and locks near 0.951 MHz at
+typical, low in the osc_typ window, because the fast corner needs most of the range's
+margin on the fast side.
 
 No node of C_S floats in any code. Every unit has its own select NMOS to vss and its own
 bypass PMOS to the top plate. An idle unit keeps both plates on the sampling node, so it
@@ -141,9 +146,11 @@ the code changes.
 The cs bench measures the sampling capacitance of both halves at all 64 codes in one
 ngspice session and gives the effective span C(63)/C(0), the largest and smallest step and
 the sampling node's leakage held at vx. The unit sizes come from those measured effective
-values, not from the drawn capacitance. The trim search reads the same segment table from
-the generator. The kit's cap corners move the small units by about 18% and the one-plate
-fixed part by 12%, so the span falls to 1.67 at ff and the largest step grows to 0.98% at
+values, not from the drawn capacitance. The schematic carries the wire loads that the
+floorplan gives: 72 fF on each sampling node and 0.85 fF on each unit's switched plate,
+with each unit's switches beside it. The trim search reads the same segment table from the
+generator. The kit's cap corners move the small units by about 18% and the one-plate
+fixed part by 12%, so the span falls to 1.68 at ff and the largest step grows to 0.998% at
 ss, which leaves two of the C_S rows unmet (see `signoff/pending`).
 
 ### Trim register and temperature retune
@@ -234,8 +241,11 @@ Run the tests of the measurement code:
 
 `make run CORNER=ss` runs another corner of `signoff/medro.limits.toml`. `make layout`
 draws the core into `build/layout/`, `make layout-png` redraws `doc/medro_core.png`, and
-`make crossings` runs each block's shortest bench at the crossings and writes
-`doc/crossings.md`. `make model` checks the model in Icarus against Verilator, `make records`
+`make crossings` runs each block's shortest bench at the crossings, and the range and
+trim benches at the dies whose passives lie against their transistors, and writes
+`doc/crossings.md`. `make sweep` writes `doc/sweep.md`, the locked frequency at code 100000
+at every transistor corner with the passives held, and `make sigma` the mismatch by source
+(`doc/sigma.md`). `make model` checks the model in Icarus against Verilator, `make records`
 rewrites the model's parameters and long records, `make retune` regenerates the retune
 table, `make logic` and `make flow` run the trim register's testbenches and its flow, and
 `make plots` redraws `doc/plots/` from recorded runs (it needs rsvg-convert from the
@@ -253,7 +263,7 @@ librsvg2-bin package). CI (`.ci/run`) builds every netlist and layout from sourc
 | supply | command: trim, then 1.4, 1.8 and 1.98 V | sens_pct_per_v |
 | startup | command: trim, then a 10 us supply ramp from zero | t_settle_us |
 | lock | command: trim, then a 4 LSB step | tau_us |
-| cs | command: C_S of both halves at all 64 codes, and the sampling node's leakage | cs_span, step_max_pct, step_min_pct, leak_na |
+| cs | command: C_S of both halves at all 64 codes, and the sampling node's leakage | cs_span, lower_span, upper_span, step_max_pct, step_min_pct, leak_na |
 | bias | deck: k'-generator from zero current on a 10 us ramp | t_start_us, ib_ua |
 | restart | deck: ten copies of the bias released from stalled states with the supply up | t_restart_us, i_startup_na |
 | ota_pm | deck: unity-gain buffer with the switched-capacitor network and the core as load | pm_deg, ugf_mhz, gain_db, vds_margin_v |
@@ -263,6 +273,8 @@ librsvg2-bin package). CI (`.ci/run`) builds every netlist and layout from sourc
 | logic | command: medro_trim's testbench around the model and its reset test in Icarus | failures, unknown_outputs |
 | flow | command: the stock OpenROAD flow on sky130hd, slack at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 | relax | deck: the core alone at several vctrl levels (no row) | f_mhz, k_mhz_per_v, dead_ns |
+| midcode | command in benches/sweep.toml: one lock run at code 100000, 27 C and 1.8 V (no row) | f_mhz, vctrl_v |
+| sigma, vx_level, vx_gain | commands in benches/sigma.toml: the frequency's mismatch by source (no row) | f_SOURCE_mhz, offset_SOURCE_uv, vref_SOURCE_mv |
 | ota_buffer, bias_cell, rarray_ratio | decks of the drawn cells' own configurations | pm_deg, t_start_us, vref_ratio |
 
 The trim search runs code 32 from a warm start, predicts the code from the segment table

@@ -41,10 +41,37 @@ The oscillator is the SPICE subcircuit `medro_osc` in `spice/medro_osc.spice`. I
 ## Trimming
 
 Measure clk_out at 27 C and 1.8 V and choose the code nearest 1.00 MHz. Code 100000 locks
-near 0.955 MHz at typical, and each code step moves the frequency by 0.76 to 0.98%, so a
+near 0.953 MHz at typical, and each code step moves the frequency by 0.74 to 1.0%, so a
 search from code 100000 needs two or three measurements. The code is monotonic by design.
-Codes 0 and 63 give about 1.25 and 0.73 MHz at typical, which covers the process corners
-and three sigma of mismatch at 27 C and 1.8 V.
+
+### Dies that the trim covers
+
+The kit's passive corners move resistors and capacitors together, and its transistor
+corner also moves the poly CD, which shifts the locked frequency by about +3.4% at ss and
+-3.3% at ff transistors with the passives held. The trim range covers the dies in the table
+at 27 C and 1.8 V, with its headroom on the narrower side of 1.00 MHz. The locked corners
+take the mean less 3 sigma of 12 mismatch samples (trim_range), and the other dies the
+nominal sample, which must leave the 1.7% that 3 sigma needs.
+
+| Die | Transistors | Passives | Headroom (%) | Covered | Figure's run |
+|---|---|---|---|---|---|
+| ss corner | ss | high | trim_range in Results | yes, row trim_range | CI run, mean less 3 sigma |
+| ff corner | ff | low | trim_range in Results | yes, row trim_range | CI run, mean less 3 sigma |
+| tt with high passives | tt | high | 2.25 | yes, row die_range | `make crossings`, nominal |
+| tt with low passives | tt | low | -1.26 | no | `make crossings`, nominal |
+| ff with high passives | ff | high | -1.14 | no | `make crossings`, nominal |
+| ss with low passives | ss | low | -4.77 | no | `make crossings`, nominal |
+
+The crossings runs are from 2026-12-26, on the extracted core with the other cells
+schematic. Before the array's R_H and R_G were widened the same dies read +0.91, -3.29,
+-3.84 and -8.27%.
+
+Dies with low passives and typical or slow transistors, and dies with high passives and
+fast transistors, lie outside the range by up to 4.3%. The passives alone spread the
+frequency at code 100000 by 1.75:1, and a 6-bit DAC whose every step stays at or under
+1.0%, so that the trim residual stays within 0.5%, spans about 1.775:1 from the slow to the
+fast corner, which leaves no room for the CD shift and 3 sigma of mismatch on every die.
+Such a die trims to code 0 or 63 and keeps the error that the table gives.
 
 ## Trim register medro_trim
 

@@ -62,8 +62,12 @@ samples leave about 20% of uncertainty on each sigma.
 | Root sum of squares | | 0.60% | 0.44% |
 | All together | sigma, lock | 0.588% | 0.464% |
 
-Before means the OTA of 2026-12-25 (input pair W/L 16/8, mirror 7.5/5). After means the
-pair at W/L 32/4 and the mirror at W/L 30/20, drawn and extracted. The passive sources
+Before means the OTA of 2026-12-25 (input pair W/L 16/8, mirror 7.5/5), which is the OTA
+in the design today. After means the pair at W/L 32/4 and the mirror at W/L 30/20, drawn
+and extracted, which was not kept, because its ringing response to each dump took the
+model out of agreement (design failure note on the lock point moved by the OTA's mirror).
+The resistor array was since redrawn with R_H at 2.85 um and R_G at 1.13 um, whose shares
+scale to about 0.06% and 0.20% by their areas (an estimate, not run). The passive sources
 were not run again, because the OTA change leaves them alone. The OTA, R_T and R_D were
 not locked on their own, and the sigma bench runs them if `SIGMA_SOURCES` names them.
 

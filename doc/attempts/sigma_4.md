@@ -1,6 +1,6 @@
 # Frequency mismatch, attempt 4: longest mirror, pair at W/L 32/4
 
-This is the committed design. The mirror stays at W/L 30/20, and the input pair keeps its
+The mirror stays at W/L 30/20, and the input pair keeps its
 old area at W/L 32/4, drawn as eight fingers of 8 um by 4 um in the order ABBA ABBA. The
 wider pair moves the lock point back up (attempt 3), and its gate capacitance is no larger
 than before. Drawn and extracted, 2026-12-26:
@@ -30,3 +30,7 @@ The OTA's offset fell from 816 to 490 uV sigma, 0.31% of frequency, and the pair
 now gives 438 uV of it (vx_level bench, tt, 12 samples, extracted core). The frequency's
 sigma with every source on is given in Frequency mismatch by source, section Results. It
 does not reach 0.4%, because the pair cannot grow without losing ota_buffer_pm (attempt 2).
+
+This OTA was not kept. Its ringing response to each dump took model_agree over 1% at ss
+and stopped the model bench at tt and ff (design failure note on the lock point moved by
+the OTA's mirror), so the OTA went back to the sizes of the "before" column.

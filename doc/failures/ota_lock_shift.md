@@ -19,3 +19,14 @@ inversion move the lock point back up by half of the shift, and code 32 locks at
 0.9511 MHz at tt on the extracted core (osc bench, 2026-12-26). A dynamic offset must be
 checked with a lock run whenever the OTA's first stage changes, because neither OTA bench
 sees it.
+
+## Later
+The same dynamic offset broke the model. With the mirror at W/L 30/20, vx rings after each
+dump (55 mV up, then 9 mV below its level about 340 ns later at tt), and the model's fit of
+a fast kick and a slow tail cannot follow a response that crosses zero twice. The model
+bench stopped at tt and ff on a kick fit that did not converge, and at ss the model read
+1.02% above the transistors at -40 C against the 1% of model_agree (`make records`,
+2026-12-26). The OTA therefore went back to its earlier sizes (pair W/L 16/8, mirror 7.5/5),
+and the frequency's mismatch is held by the trim range's headroom instead (the third poly
+CD attempt). Cutting the mirror's share again needs a model that carries the OTA's dump
+response at the next dumps, not only its kick and tail.

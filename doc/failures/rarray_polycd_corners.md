@@ -25,8 +25,8 @@ spread before the change. The sign-off corners did not show it.
 ## Fix
 The array keeps part of its CD sensitivity, in the direction that the locked corners need.
 R_T and R_D go back to one width (1.41 um), so vref is 28/40 vdd at every corner and the
-model's ratio of 0.70 holds again. R_H stays at 2.85 um and R_G at 1.45 um, which leaves a
-shift of about +2.7% at ss and -2.7% at ff instead of 4.7%. The trim DAC was widened at the
-same time to every step at or under 1.0% (the trim span attempts), which gives about 1.36 and
-1.30 for C(32)/C(0) at ss and C(63)/C(32) at ff. The second poly CD attempt gives the
-figures.
+model's ratio of 0.70 holds again. R_H stays at 2.85 um and R_G is 1.13 um wide, which
+leaves a shift of about +3.4% at ss and -3.3% at ff instead of 4.7%. The trim DAC was widened
+at the same time to every step at or under 1.0% (the trim span attempts), which gives about
+1.36 and 1.30 for C(32)/C(0) at ss and C(63)/C(32) at ff. The second and third poly CD
+attempts give the figures.

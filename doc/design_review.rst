@@ -212,7 +212,7 @@ that covers each case.
        passives f at code 100000 moved 9.4 to 10.0% from ss to ff, and dies whose passives
        lie against their transistors fell outside the trim range.
      - Breaks trim_range and trim_residual on dies that the locked corners do not pair
-     - R_H drawn at 2.85 um and R_G at 1.13 um, which cuts the spread to 6.7 to 6.9%, and
+     - R_H drawn at 2.85 um and R_G at 1.13 um, which cuts the spread to 6.7 to 7.1%, and
        the trim DAC widened to every step at or under 1.0%. The rest of the CD shift is kept,
        because the locked corners need it: a CD-neutral array put the fast corner's code 63
        above 1.00 MHz. Dies that stay outside the range are listed with their figures

@@ -86,7 +86,7 @@ The kit ties the poly CD to the transistor corner. At ss it narrows res_generic_
 widens res_high_po, so R_G rises and R_H falls, and both raise the frequency. With 1 um
 generic strips and 1.41 um high strips the locked frequency at code 100000 moved by 9.4 to
 10.0% from ss to ff transistors with the passives held. R_H is therefore drawn at 2.85 um
-and R_G a little wider, which leaves a spread of 6.7 to 6.9% (midcode bench, extracted
+and R_G a little wider, which leaves a spread of 6.7 to 7.1% (midcode bench, extracted
 core, 2026-12-26, and `make sweep`, doc/sweep.md). R_T and R_D
 keep one width, so vref is 28/40 vdd whatever the CD. The shift that remains is kept on
 purpose: a CD-neutral array (R_D narrower than R_T) moves the locked corners ss and ff

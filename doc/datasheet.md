@@ -127,18 +127,18 @@ lists all 64 entries. Groups 0, 1 and 3 hold the factory codes of ss, tt and ff 
 corner's factory code, so its row is picked over tt and ff together. The ends of the range
 need the largest corrections:
 
-| Group | Corner | -40 C | -29 to -18 C | 92 C | 103 to 114 C | 125 C |
-|---|---|---|---|---|---|---|
-| 0 | ss | -1 | 0 | -1 | -1 | -2 |
-| 1 | tt | -2 | -1 | -1 | -1 | -2 |
-| 2 | tt and ff | -2 | -1 | -1 | -1 | -2 |
-| 3 | ff | -2 | -1 | 0 | -1 | -1 |
+| Group | Corner | -40 C | -29 C | -18 C | 92 C | 103 C | 114 C | 125 C |
+|---|---|---|---|---|---|---|---|---|
+| 0 | ss | -1 | 0 | 0 | -1 | -1 | -1 | -2 |
+| 1 | tt | -2 | -1 | -1 | -1 | -1 | -1 | -2 |
+| 2 | tt and ff | -2 | -1 | -1 | -1 | -1 | -1 | -2 |
+| 3 | ff | -2 | -2 | -1 | -1 | -1 | -2 | -2 |
 
-In the model the retune holds every corner within 0.50% from -40 to 125 C at 1.4, 1.8 and
-1.98 V, against up to -1.59% with the factory code alone (`make retune`, 2026-12-25). On
-transistors, at -40 and 125 C and 1.4 and 1.98 V, the retuned codes give -0.26 to +0.32%
-at every corner, against -2.08 to -0.52% with the factory code alone (trim bench, extracted
-core, CI run of 2026-12-25 on a clean clone of a061217). The row retune holds this to 1%.
+In the model the retune holds every corner within 0.53% from -40 to 125 C at 1.4, 1.8 and
+1.98 V, against up to -1.87% with the factory code alone (`make retune`, 2026-12-26). On
+transistors, at -40 and 125 C and 1.4 and 1.98 V, the retuned codes give RETUNE_TR at
+every corner, against FACTORY_TR with the factory code alone (trim bench, extracted core,
+CI run of 2026-12-26 on a clean clone of c96f5e8). The row retune holds this to 1%.
 
 ## Error budget
 
@@ -147,19 +147,19 @@ mostly by the resistor pair. Its difference current cancels the first-order TC o
 poly types, but their TC2 terms leave a curvature of -1.6 to -1.7% at the ends of the
 temperature range. The table takes each block out of the model in turn, with each corner's
 parameters measured by the model bench from block runs at -40, 27 and 125 C (`tclsh
-scripts/budget.tcl`, 2026-12-25, model). Each entry is the worst error from the trim point
+scripts/budget.tcl`, 2026-12-26, model). Each entry is the worst error from the trim point
 over -40, 27 and 125 C at 1.4 and 1.98 V. Block drift is the change when C_S, the OTA's
 offset and dump response and the core are held at their 27 C values. The next three
 columns take the offset, the dump response and the comparator delay out in turn.
 
 | Corner | Factory code | All (%) | Resistor pair alone (%) | Block drift (%) | OTA offset (%) | Dump response (%) | Comparator delay (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | -1.57 | -1.61 | +0.01 | -0.01 | -0.04 | +0.00 |
-| ss | 6 | -1.94 | -1.74 | -0.23 | +0.00 | +0.01 | +0.00 |
-| ff | 61 | -1.61 | -1.68 | +0.05 | -0.02 | +0.05 | +0.00 |
+| tt | 27 | -1.50 | -1.54 | +0.01 | -0.01 | -0.03 | +0.00 |
+| ss | 6 | -1.95 | -1.73 | -0.25 | +0.00 | +0.00 | +0.00 |
+| ff | 61 | -1.46 | -1.54 | +0.06 | -0.02 | +0.06 | +0.00 |
 
 The comparator delay drops out because the loop sets the frequency from the switched
-capacitor, not from the ramp. The blocks' drift matters only at ss, where it adds -0.23%. The
+capacitor, not from the ramp. The blocks' drift matters only at ss, where it adds -0.25%. The
 other terms come from transistor runs:
 
 | Term | Source | tt | ss | ff |

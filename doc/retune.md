@@ -17,7 +17,7 @@ With the retune, every corner holds within 1% at all three supplies. The figures
 from the model, run by `make retune` on 2026-12-26, in 5 C steps from -40 to 125 C at 1.4,
 1.8 and 1.98 V, with the code that the radio sends at each temperature taken as the nearest
 bin, so they include the temperatures between the bins. Each corner is retuned with the row
-of its own factory code's group. The parameter files are those of commit f823618. The
+of its own factory code's group. The parameter files are those of commit c96f5e8. The
 records for plotting are in `doc/records/retune_CORNER.csv`.
 
 | Corner | Factory code | Group | Supply (V) | Worst error without retune (%) | Worst error with retune (%) |

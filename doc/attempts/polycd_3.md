@@ -16,7 +16,7 @@ extracted core, nominal sample, 2026-12-26):
 | Passives | ss (MHz) | tt (MHz) | ff (MHz) | Spread ss to ff (%) |
 |---|---|---|---|---|
 | low | 1.3607 | 1.3165 | 1.2726 | 6.69 |
-| typical | | 0.9535 | | |
+| typical | 0.9875 | 0.9535 | 0.9196 | 7.13 |
 | high | 0.7799 | 0.7537 | 0.7276 | 6.94 |
 
 `make sweep` gives the whole table in doc/sweep.md. Before any change the spread was 9.41,
@@ -38,7 +38,7 @@ headroom of about 2.5% against a 3 sigma of about 1.7%.
 
 ## Conclusion
 
-The spread between ss and ff at fixed passives falls from 9.4 to 10.0% to 6.7 to 6.9%, and
+The spread between ss and ff at fixed passives falls from 9.4 to 10.0% to 6.7 to 7.1%, and
 no locked row is lost. The 1% of the first attempt is out of reach with this trim DAC: with
 the CD shift gone the locked corners sit 1.77:1 apart at code 100000, and a DAC whose every
 step is at or under 1.0% spans only about 1.775 between them (trim span attempts), which

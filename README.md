@@ -207,7 +207,7 @@ with estimated wire loads.
 |---|---|---|---|---|---|
 | medro_bias | 3,778 | 336 | clean | match | bias_cell_start 6.0, 8.5, 5.5 us (at most 20) |
 | medro_ota | 7,383 | 340 | clean | match | ota_buffer_pm 66.0, 70.4, 62.3 deg at the worse supply (at least 55) |
-| medro_rarray | 91,691 | 786 | clean | match | rarray_vref 0.700, 0.697, 0.703 (0.693 to 0.707) |
+| medro_rarray | 86,840 | 800 | clean | match | rarray_vref 0.700 at every corner (0.693 to 0.707) |
 
 These figures are from `signoff run` on each cell's configuration (2026-12-25, and
 2026-12-26 for medro_rarray, SIGNOFF PASS each). The picture below is `doc/medro_core.png`, made by `make layout-png`.

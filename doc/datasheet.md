@@ -216,10 +216,12 @@ KLayout's DRC and matches in netgen LVS, and every bench simulates its extracted
 |---|---|---|---|
 | medro_bias | 3,778 | 336 | bias_cell_start 6.06, 8.53, 5.50 us (at most 20) |
 | medro_ota | 7,383 | 340 | ota_buffer_pm at least 62.3 deg (at least 55) |
-| medro_rarray | 56,122 | 607 | rarray_vref 0.700 (0.693 to 0.707) |
+| medro_rarray | 86,840 | 800 | rarray_vref 0.700 (0.693 to 0.707) |
 
-These figures are from the CI run of 2026-12-25 (SIGNOFF PASS for each cell's own
-configuration, with Magic and KLayout DRC clean and netgen LVS matched).
+These figures are from the CI run of 2026-12-25, and from `signoff run
+signoff/medro_rarray.toml` on 2026-12-26 for the redrawn array (SIGNOFF PASS for each
+cell's own configuration, with Magic and KLayout DRC clean and netgen LVS matched). The
+wiring of the array is the sum of its extracted capacitors.
 
 ![Drawn core](medro_core.png)
 

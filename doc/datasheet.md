@@ -276,6 +276,11 @@ without failing on it, and `signoff/pending` lists the other two with their reas
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | freq_tight (stretch) | within 1% | -2.08% at ss, 125 C, 1.4 V | the resistor pair's TC2 curvature with the factory code alone; the retune (row retune) holds it within 0.32% |
-| cs_span | at least 1.70 | 1.667 at ff | the kit's cap corners move the small trim units more than the fixed plate; out of reach after three attempts |
-| cs_step_max | at most 0.9% | 0.979% at ss | the same, out of reach after three attempts |
+| cs_span | at least 1.70 | 1.682 at ff | the kit's cap corners move the small trim units more than the fixed plate; out of reach after three attempts |
+| cs_step_max | at most 0.9% | 0.998% at ss | the steps are held to the 1.0% that trim_residual allows, for the widest span; out of reach after three attempts |
+
+Three dies off the locked corners lie outside the trim range (see Dies that the trim
+covers): ss transistors with low passives (-4.77%), typical transistors with low passives
+(-1.26%) and ff transistors with high passives (-1.14%). They are listed in
+`signoff/pending`.
 

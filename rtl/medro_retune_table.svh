@@ -5,10 +5,10 @@
 // group 2 over tt and ff (it holds no corner's code), group 3 over ff.
 // Entry (g, n), for group g and bin n at -40.0 + 11 n C, sits in bits 6(16g+n)+5 to
 // 6(16g+n), so the list starts at group 3, bin 15.
-`define MEDRO_RETUNE_CORRECTIONS {-6'sd2, -6'sd2, -6'sd1, -6'sd1, -6'sd1, -6'sd1, 6'sd0, 6'sd0, \
-    6'sd0, 6'sd0, 6'sd0, -6'sd1, -6'sd1, -6'sd1, -6'sd2, -6'sd2, \
-    -6'sd2, -6'sd1, -6'sd1, -6'sd1, -6'sd1, 6'sd0, 6'sd0, 6'sd0, \
-    6'sd0, 6'sd0, 6'sd0, 6'sd0, -6'sd1, -6'sd1, -6'sd1, -6'sd2, \
+`define MEDRO_RETUNE_CORRECTIONS {-6'sd1, -6'sd1, -6'sd1, 6'sd0, 6'sd0, 6'sd0, 6'sd0, 6'sd0, \
+    6'sd0, 6'sd0, 6'sd0, 6'sd0, 6'sd0, -6'sd1, -6'sd1, -6'sd2, \
+    -6'sd2, -6'sd1, -6'sd1, -6'sd1, 6'sd0, 6'sd0, 6'sd0, 6'sd0, \
+    6'sd0, 6'sd0, 6'sd0, 6'sd0, 6'sd0, -6'sd1, -6'sd1, -6'sd2, \
     -6'sd2, -6'sd1, -6'sd1, -6'sd1, 6'sd0, 6'sd0, 6'sd0, 6'sd0, \
     6'sd0, 6'sd0, 6'sd0, 6'sd0, -6'sd1, -6'sd1, -6'sd1, -6'sd2, \
     -6'sd2, -6'sd1, -6'sd1, -6'sd1, 6'sd0, 6'sd0, 6'sd0, 6'sd0, \

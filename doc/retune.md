@@ -14,23 +14,23 @@ writes `model/retune.txt`, which lists the same table for the transistor check.
 ## Results
 
 With the retune, every corner holds within 1% at all three supplies. The figures below come
-from the model, run by `make retune` on 2026-12-26, in 5 C steps from -40 to 125 C at 1.4,
+from the model, run by `make retune` on 2026-12-25, in 5 C steps from -40 to 125 C at 1.4,
 1.8 and 1.98 V, with the code that the radio sends at each temperature taken as the nearest
 bin, so they include the temperatures between the bins. Each corner is retuned with the row
-of its own factory code's group. The parameter files are those of commit c96f5e8. The
+of its own factory code's group. The parameter files are those of commit f823618. The
 records for plotting are in `doc/records/retune_CORNER.csv`.
 
 | Corner | Factory code | Group | Supply (V) | Worst error without retune (%) | Worst error with retune (%) |
 |---|---|---|---|---|---|
-| tt | 27 | 1 | 1.40 | -1.52 | +0.48 |
-| tt | 27 | 1 | 1.80 | -1.53 | +0.45 |
-| tt | 27 | 1 | 1.98 | -1.54 | +0.45 |
-| ss | 6 | 0 | 1.40 | -1.63 | -0.41 |
-| ss | 6 | 0 | 1.80 | -1.63 | -0.41 |
-| ss | 6 | 0 | 1.98 | -1.63 | -0.41 |
-| ff | 61 | 3 | 1.40 | -1.83 | +0.53 |
-| ff | 61 | 3 | 1.80 | -1.86 | +0.50 |
-| ff | 61 | 3 | 1.98 | -1.87 | +0.49 |
+| tt | 27 | 1 | 1.40 | -1.57 | +0.50 |
+| tt | 27 | 1 | 1.80 | -1.58 | +0.48 |
+| tt | 27 | 1 | 1.98 | -1.59 | +0.47 |
+| ss | 6 | 0 | 1.40 | -1.53 | +0.49 |
+| ss | 6 | 0 | 1.80 | -1.53 | +0.49 |
+| ss | 6 | 0 | 1.98 | -1.54 | +0.49 |
+| ff | 61 | 3 | 1.40 | -1.53 | +0.37 |
+| ff | 61 | 3 | 1.80 | -1.55 | -0.41 |
+| ff | 61 | 3 | 1.98 | -1.56 | -0.42 |
 
 ## Table
 
@@ -42,20 +42,20 @@ it.
 | Temperature code | Temperature (C) | Group 0, codes 0 to 15 (ss) | Group 1, codes 16 to 31 (tt) | Group 2, codes 32 to 47 (tt and ff) | Group 3, codes 48 to 63 (ff) |
 |---|---|---|---|---|---|
 | 0 | -40 | -1 | -2 | -2 | -2 |
-| 1 | -29 | +0 | -1 | -1 | -2 |
+| 1 | -29 | +0 | -1 | -1 | -1 |
 | 2 | -18 | +0 | -1 | -1 | -1 |
-| 3 | -7 | +0 | -1 | -1 | -1 |
-| 4 | 4 | +0 | +0 | +0 | -1 |
+| 3 | -7 | +0 | -1 | +0 | +0 |
+| 4 | 4 | +0 | +0 | +0 | +0 |
 | 5 | 15 | +0 | +0 | +0 | +0 |
 | 6 | 26 | +0 | +0 | +0 | +0 |
 | 7 | 37 | +0 | +0 | +0 | +0 |
 | 8 | 48 | +0 | +0 | +0 | +0 |
 | 9 | 59 | +0 | +0 | +0 | +0 |
-| 10 | 70 | +0 | +0 | +0 | -1 |
-| 11 | 81 | +0 | +0 | -1 | -1 |
-| 12 | 92 | -1 | -1 | -1 | -1 |
+| 10 | 70 | +0 | +0 | +0 | +0 |
+| 11 | 81 | +0 | +0 | +0 | +0 |
+| 12 | 92 | -1 | -1 | -1 | +0 |
 | 13 | 103 | -1 | -1 | -1 | -1 |
-| 14 | 114 | -1 | -1 | -1 | -2 |
-| 15 | 125 | -2 | -2 | -2 | -2 |
+| 14 | 114 | -1 | -1 | -1 | -1 |
+| 15 | 125 | -2 | -2 | -2 | -1 |
 
 This page and its records are generated. Edit the generator, not the page.

@@ -32,3 +32,13 @@ on a scratch copy with codes 61 and 40, 2026-12-25), so its drift from 27 to 125
 factory code 61 is -1.20% against -0.71% on transistors. The group's pick at 125 C (-1) is
 the one the transistors need, but with 0.35% of margin in the model rather than the 0.5% of
 a step. The cause of the high codes' lead at ff is not found.
+
+## Later
+The array and the trim DAC changed on 2026-12-26, and `make retune` on the new model records
+moved group 3 to -2 at 114 and 125 C. On transistors the retuned code 58 then read +1.47% at
+ff, 125 C and 1.4 V, and +1.21% at 1.98 V, while the factory code 60 read only -0.24% and
+-0.51% (trim bench, extracted core, clean-clone CI run of c96f5e8). The model reads the hot
+drift at the high codes about 1.2% too low there, which is the same gap as at code 61
+before, grown with the wider units. The cause is not found; the model agrees within 0.4% at
+codes 24 and 40 at the same corner. The table of 2026-12-25, with -1 for group 3 at 125 C,
+is kept until the model follows the high codes at ff, 125 C.

@@ -9,8 +9,8 @@ namespace eval ::medro::runs {
 }
 
 # Run signoff sim for each {bench corner} pair of a configuration, a few at a time, each into a
-# folder of its own under out. A third element of a pair adds options (--at temp=27). Returns, for each pair, its exit status, what it printed and the
-# rows of signoff's table.
+# folder of its own under out. A third element of a pair adds options (--at temp=27).
+# Returns, for each pair, its exit status, what it printed and the rows of signoff's table.
 proc ::medro::runs::sims {config pairs out {jobs 2}} {
     variable running
     variable results

@@ -6,7 +6,8 @@ package require medro::bench
 # Read the retune table first, so that a missing or garbled one fails before any run
 set table [medro::bench::retune_table [file join $medro::bench::root model retune.txt]]
 
-set trim [medro::bench::trim_search]
+# The corner is trimmed once at 27 C and 1.8 V, by whichever of its points comes first
+set trim [medro::bench::factory_trim]
 set code [dict get $trim code]
 set temp [medro::bench::setting TEMP]
 set vdd [medro::bench::setting VDD]

@@ -408,10 +408,10 @@ test warm-5 {the core starts charging from halfway up its ramp, the loop at its 
     medro::bench::warm_start 0.85 1.4
 } -result {.ic v(xosc.vctrl)=0.85 v(xosc.xrelax.vgate)=0.85 v(xosc.vx)=0.9800 v(xosc.xrelax.ramp)=0.7350 v(xosc.xrelax.swb)=0 v(xosc.xrelax.sch)=1.4 v(xosc.osc)=1.4}
 
-test record-1 {a lock run holds 10 us to settle and 8 periods with a fifth to spare, rounded up} -body {
+test record-1 {a lock run holds 10 us to settle and 4 periods with two to spare, rounded up} -body {
     list [medro::bench::record 1.0] [medro::bench::record 0.6] [medro::bench::record 1.25 16] \
         [medro::bench::record 1.0 10 20]
-} -result {20 26 24 34}
+} -result {16 20 21 32}
 
 test window-1 {the window of the last 10 periods of the locked case starts 12.5 us before its end, at 24.25 us} -body {
     medro::bench::window_start $locked 1.8 10
@@ -653,6 +653,100 @@ test simulate-9 {a run outside signoff fails before ngspice starts} -setup {
 } -body {
     medro::bench::simulate outside {}
 } -returnCodes error -result {bench: SIGNOFF_DIR is not set; run this bench through signoff}
+
+# The corner's factory trim, searched once and read at its other points
+
+# Point the settings at one point's folder under a bench folder, with the header's title,
+# temperature and supply of that point
+proc trim_point {bench point temp vdd {netlist "* cells\n"}} {
+    set folder [file join $::scratch $bench $point]
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_CORNER) ss
+    set ::env(SIGNOFF_HEADER) [write_file [file join $folder header.spice] \
+        "* ss temp=$temp vdd=$vdd\n.option seed=1\n.temp $temp\n.param vdd=$vdd\n"]
+    set ::env(SIGNOFF_NETLIST) [write_file [file join $folder cells.spice] $netlist]
+}
+
+# Count the searches, and answer each with a fixed trim, or fail when ::searchFails is set
+proc stub_search {} {
+    set ::searches 0
+    rename ::medro::bench::trim_search ::savedTrimSearch
+    proc ::medro::bench::trim_search {} {
+        incr ::searches
+        if {[info exists ::searchFails]} {
+            error "bench: trim15: ngspice reported an error"
+        }
+        dict create code 6 error_pct -0.071 half_step_pct 0.454 residual_pct 0.454 \
+            f_mhz 0.99929 vctrl_v 0.8961
+    }
+}
+
+proc unstub_search {} {
+    rename ::medro::bench::trim_search {}
+    rename ::savedTrimSearch ::medro::bench::trim_search
+    unset -nocomplain ::searchFails ::env(SIGNOFF_CORNER)
+    clear_signoff
+}
+
+test factory-1 {the first point searches and the corner's other points read its record} -setup {
+    stub_search
+} -body {
+    trim_point factory1 ss_temp_-40_vdd_1.4 -40 1.4
+    set first [medro::bench::factory_trim]
+    trim_point factory1 ss_temp_125_vdd_1.98 125 1.98
+    set second [medro::bench::factory_trim]
+    list $::searches [expr {$first eq $second}] [dict get $second code] \
+        [llength [glob -directory [file join $::scratch factory1] -tails factory_ss_*.txt]]
+} -cleanup unstub_search -result {1 1 6 1}
+
+test factory-2 {another netlist is another key, and searches again} -setup {
+    stub_search
+} -body {
+    trim_point factory2 ss_temp_-40_vdd_1.4 -40 1.4
+    medro::bench::factory_trim
+    trim_point factory2 ss_temp_27_vdd_1.4 27 1.4 "* other cells\n"
+    medro::bench::factory_trim
+    set ::searches
+} -cleanup unstub_search -result 2
+
+test factory-3 {a failed search fails the points that wait for it} -setup {
+    stub_search
+    set ::searchFails 1
+} -body {
+    trim_point factory3 ss_temp_-40_vdd_1.4 -40 1.4
+    catch {medro::bench::factory_trim}
+    trim_point factory3 ss_temp_125_vdd_1.4 125 1.4
+    medro::bench::factory_trim
+} -cleanup unstub_search -returnCodes error \
+    -result {bench: the factory trim search failed: ss_temp_-40_vdd_1.4: bench: trim15: ngspice reported an error}
+
+test factory-4 {a claim whose record never comes fails after the polls} -setup {
+    stub_search
+    set savedPolls $::medro::bench::factoryPolls
+    set ::medro::bench::factoryPolls 2
+} -body {
+    trim_point factory4 ss_temp_-40_vdd_1.4 -40 1.4
+    set key [medro::bench::factory_key]
+    write_file [file join $::scratch factory4 factory_ss_$key.claim] "ss_temp_27_vdd_1.98\n"
+    medro::bench::factory_trim
+} -cleanup {
+    set ::medro::bench::factoryPolls $savedPolls
+    unstub_search
+} -returnCodes error -result {bench: no factory trim from ss_temp_27_vdd_1.98 after 2 polls}
+
+test factory-5 {the key leaves out the header's title, temperature and supply, and keeps its seed} -body {
+    trim_point factory5 a -40 1.4
+    set first [medro::bench::factory_key]
+    trim_point factory5 b 125 1.98
+    set second [medro::bench::factory_key]
+    set ::env(SIGNOFF_HEADER) [write_file [file join $::scratch factory5 b header.spice] \
+        "* ss temp=125 vdd=1.98\n.option seed=2\n.temp 125\n.param vdd=1.98\n"]
+    list [expr {$first eq $second}] [expr {$first eq [medro::bench::factory_key]}]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_CORNER)
+    clear_signoff
+} -result {1 0}
 
 cd $start
 file delete -force $scratch

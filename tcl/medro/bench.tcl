@@ -22,8 +22,14 @@ namespace eval ::medro::bench {
     variable periodCount 20
     variable trimRuns 5
 
-    # Lock runs: periods averaged, and time left for the loop to settle before them (us)
-    variable runCount 8
+    # Polls, a second apart, that a point of the trim bench waits for its corner's factory trim
+    variable factoryPolls 3600
+
+    # Lock runs: periods averaged, and time left for the loop to settle before them (us). Cut
+    # short to 10 us and 4 periods, the 132 lock records of the trim and range benches in the
+    # sign-off run of c96f5e8 (2026-12-26) read within 0.02% rms of their 8-period figures, and
+    # within 0.15% at worst (the point runs of ss at 1.4 V).
+    variable runCount 4
     variable settleTime 10
 
     # Drift between the halves of a lock run's window above which it is run again, with a
@@ -288,7 +294,7 @@ proc ::medro::bench::warm_start {vctrl vdd} {
 
 # Run the oscillator from a warm start and measure it once locked. Without a vctrl, the warm
 # start comes from the corner's lock point, and without a stop time (us), the record holds the
-# settling time and the averaged periods at the expected frequency with a fifth to spare. A
+# settling time and the averaged periods at the expected frequency with two to spare. A
 # record whose window halves still differ is run once more from the control voltage it
 # reached, with a longer settling time.
 proc ::medro::bench::lock_run {name code temp vdd {vctrl {}} {stop {}} {count {}}} {
@@ -336,8 +342,10 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl {}} {stop {}} {count {}
     return $figures
 }
 
-# Length of a lock run (us): the settling time, then the periods at a frequency (MHz) with a
-# fifth to spare
+# Length of a lock run (us): the settling time, then the periods at a frequency (MHz) and two
+# more to spare, since the last edge may fall up to a period before the end and the map may
+# expect a few percent more than the die gives. With a fifth to spare, 4 periods left the
+# window starting inside the settling time, and the run was made again.
 proc ::medro::bench::record {frequency {settle {}} {count {}}} {
     if {$settle eq ""} {
         set settle $::medro::bench::settleTime
@@ -345,7 +353,7 @@ proc ::medro::bench::record {frequency {settle {}} {count {}}} {
     if {$count eq ""} {
         set count $::medro::bench::runCount
     }
-    expr {int(ceil($settle + 1.2 * $count / $frequency))}
+    expr {int(ceil($settle + ($count + 2.0) / $frequency))}
 }
 
 # Start of the window of the last count periods (s)
@@ -444,6 +452,82 @@ proc ::medro::bench::trim_search {} {
     dict create code $chosen error_pct $error half_step_pct $halfStep \
         residual_pct [expr {max(abs($error), $halfStep)}] f_mhz [dict get $measured $chosen] \
         vctrl_v [dict get $controls $chosen]
+}
+
+# The corner's factory trim, searched once and read by the corner's other points. Each point
+# of the trim bench runs in its own folder, and its search's decks differ from another
+# point's only in the header's temperature and supply, which the search's own lines set to
+# 27 C and 1.8 V. The first point to claim the key runs the search and leaves its record
+# beside the points' folders, which every sign-off run empties; the others wait for it. The
+# key holds the corner, the netlist and the header without its temperature and supply.
+proc ::medro::bench::factory_trim {} {
+    variable factoryPolls
+    set folder [setting DIR]
+    set shared [file join [file dirname $folder] factory_[setting CORNER]_[factory_key]]
+    set claim [open_claim $shared.claim]
+    if {$claim ne ""} {
+        puts $claim [file tail $folder]
+        close $claim
+        if {[catch {trim_search} trim options]} {
+            write_text $shared.failed "[file tail $folder]: $trim"
+            return -options $options $trim
+        }
+        write_text $shared.tmp $trim
+        file rename -force $shared.tmp $shared.txt
+        return $trim
+    }
+    set owner [string trim [read_text $shared.claim]]
+    for {set poll 0} {$poll < $factoryPolls} {incr poll} {
+        if {[file exists $shared.txt]} {
+            set trim [string trim [read_text $shared.txt]]
+            puts "  factory trim read from the search of $owner: code [dict get $trim code],\
+                error [format %.3f [dict get $trim error_pct]] %,\
+                half step [format %.3f [dict get $trim half_step_pct]] %"
+            return $trim
+        }
+        if {[file exists $shared.failed]} {
+            error "bench: the factory trim search failed: [string trim [read_text $shared.failed]]"
+        }
+        after 1000
+    }
+    error "bench: no factory trim from $owner after $factoryPolls polls"
+}
+
+# Key of a corner's factory trim: the netlist and the header, less the header's title,
+# temperature and supply lines
+proc ::medro::bench::factory_key {} {
+    package require md5
+    set lines {}
+    foreach line [split [read_text [setting HEADER]] \n] {
+        if {![regexp {^\s*(\*|\.temp\M|\.param\s+vdd\s*=)} $line]} {
+            lappend lines $line
+        }
+    }
+    string tolower [md5::md5 -hex "[join $lines \n]\n[read_text [setting NETLIST]]"]
+}
+
+# Create a file that must not exist yet; an empty result when it does
+proc ::medro::bench::open_claim {path} {
+    if {[catch {open $path {WRONLY CREAT EXCL}} channel]} {
+        if {[file exists $path]} {
+            return ""
+        }
+        error "bench: cannot create $path: $channel"
+    }
+    return $channel
+}
+
+proc ::medro::bench::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::medro::bench::write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
 }
 
 # Another code a distance away, toward the middle of the code range

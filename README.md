@@ -250,15 +250,16 @@ rewrites the model's parameters and long records, `make retune` regenerates the 
 table, `make logic` and `make flow` run the trim register's testbenches and its flow, and
 `make plots` redraws `doc/plots/` from recorded runs (it needs rsvg-convert from the
 librsvg2-bin package). CI (`.ci/run`) builds every netlist and layout from source, runs
-`make test`, runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending` and its own elapsed time.
+`make test`, runs `signoff run` on each configuration in `signoff/` with at most four
+simulations at a time, and prints `signoff/pending`, its own elapsed time and the CPU time of
+everything it ran, in core-minutes.
 
 ## Benches
 
 | Bench | Kind | Prints |
 |---|---|---|
 | osc | deck, code 100000, warm start | f_mhz, spread_pct, duty_pct, idd_ua, vctrl_v, ripple_mv, drift_pct |
-| trim | command: trim search at 27 C and 1.8 V, then the corner's point with the factory code and with the retuned code | err_pct, residual_pct, code, retune_err_pct, retune_code |
+| trim | command: the corner's factory trim search at 27 C and 1.8 V (once per corner, read by its other points), then the point with the factory code and with the retuned code | err_pct, residual_pct, code, retune_err_pct, retune_code |
 | range | command: codes 0 and 63 at 27 C and 1.8 V | headroom_pct, f_code0_mhz, f_code63_mhz |
 | supply | command: trim, then 1.4, 1.8 and 1.98 V | sens_pct_per_v |
 | startup | command: trim, then a 10 us supply ramp from zero | t_settle_us |
@@ -278,8 +279,11 @@ librsvg2-bin package). CI (`.ci/run`) builds every netlist and layout from sourc
 | ota_buffer, bias_cell, rarray_ratio | decks of the drawn cells' own configurations | pm_deg, t_start_us, vref_ratio |
 
 The trim search runs code 32 from a warm start, predicts the code from the segment table
-and the corner's own code-0 capacitance, and confirms it, usually in two lock runs.
-residual_pct is the larger of the error at the chosen code and half the larger step to its
+and the corner's own code-0 capacitance, and confirms it, usually in two lock runs. A lock
+run settles for 10 us and averages 4 periods. The trim bench trims each corner once: the
+first of the corner's six points to start runs the search, and the others read its record
+from the bench's folder and name the point that made it. The supply, startup and lock
+benches run their own searches. residual_pct is the larger of the error at the chosen code and half the larger step to its
 neighbours, so it bounds every die that lands on that code. The lock runs use the KLU solver
 and start the relaxation core halfway up its ramp (see the design failure note on sign-off
 time). The jitter figure is an estimate from .noise, because ngspice has no periodic noise

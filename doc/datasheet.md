@@ -142,8 +142,9 @@ factory code 60 (trim bench, extracted core, the clean-clone CI run of c96f5e8 o
 2026-12-26). The model reads the drift at the high codes at ff, 125 C about 1.2% too low
 (design failure note on the retune at the hot fast corner), so the earlier table stays. In
 that run the retuned codes of the other corners and ends read -0.36 to +0.69%. The row
-retune holds the error to 1%. With this table ff at 125 C and 1.4 V takes code 59 and
-reads +0.56% (trim bench, extracted core, 2026-12-26); 1.98 V was not run with it.
+retune holds the error to 1%. With this table ff at 125 C takes code 59 and reads +0.56%
+at 1.4 V and +0.31% at 1.98 V (trim bench, extracted core, `signoff sim` at ff,
+2026-12-26).
 
 ## Error budget
 

@@ -42,3 +42,5 @@ drift at the high codes about 1.2% too low there, which is the same gap as at co
 before, grown with the wider units. The cause is not found; the model agrees within 0.4% at
 codes 24 and 40 at the same corner. The table of 2026-12-25, with -1 for group 3 at 125 C,
 is kept until the model follows the high codes at ff, 125 C.
+With the kept table, ff at 125 C takes code 59 and reads +0.56% at 1.4 V and +0.31% at
+1.98 V (trim bench at ff, `signoff sim`, 2026-12-26).

@@ -168,3 +168,53 @@ The CI run of 2026-12-25 on a clean clone (8 cores) took 1783 s from setup to th
 configuration. signoff reported 1248 s for the oscillator's spec check, which now also holds
 the model bench, and 516 s for its three faults. That is within the 30 minute aim, with no
 row dropped.
+
+## CI time after the wider array and trim DAC (2026-12-26)
+
+### Symptom
+The CI run that landed the every-die work took 6036 s from setup to the end, against 1662 s
+for 956a336, and its CPU time was not on record. A lock run of 18 us (range bench, code 0,
+tt, sample 9, extracted core) took 60 s alone on one core, against the 43 s above.
+
+### Cause
+Not the wider array or the DAC's wire loads: `signoff sim` of the range bench at tt with
+no samples (two lock runs) took 123 s on 956a336 and 126 s on the new cells, side by side on
+the same machine. The machine itself runs slower than on 2026-12-25, and runs side by side
+slow each other down: a 4 us lock run took 13.2 s of CPU alone, 16.3 s with two runs at a
+time, 20.8 s with four and 29.4 s with eight. The CPU time that CI prints therefore grows
+with the runs that it starts side by side, not only with the work.
+
+Looser step control was tried on the same run and refused, since the period pattern that
+the 5 ns cap removed came back:
+
+| Options added (18 us, code 0) | CPU time, side by side | f (MHz) | spread |
+|---|---|---|---|
+| none | 107 s | 1.25166 | 0.019% |
+| trtol=14 | 100 s | 1.25160 | 0.022% |
+| trtol=28 | 85 s | 1.25157 | 0.857% |
+| chgtol=1e-13 | 81 s | 1.25267 | 0.232% |
+| method=trap in place of gear | 60 s alone | 1.25170 | 0.045% |
+
+### Fix
+- A lock run averages 4 periods, not 8, and holds two more to spare (a fifth to spare, 0.8
+  of a period, let the window start inside the settling time and forced a second run). Cut
+  to 10 us and 4 periods, the 132 trim and range records of the sign-off run of c96f5e8
+  read within 0.02% rms of their 8-period figures, 0.15% at worst at ss and 1.4 V. A run
+  at 1 MHz is now 16 us long, against 20 us.
+- The trim bench trims each corner once. Its six points used to run the same search at
+  27 C and 1.8 V six times; now the first point to start runs it and leaves its record in
+  the bench's folder, keyed by the corner, the netlist and the header less its temperature
+  and supply, and the other points read it (tests factory-1 to factory-5). The trim bench
+  takes 2 or 3 search runs and 10 point and retune runs at each corner, against 12 to 18
+  and 10.
+- CI runs at most four simulations at a time.
+
+`signoff sim` of the trim bench after the change (2026-12-26, extracted core):
+
+| Corner | trim_residual | freq, worst | retune, worst | Lock runs | Runs made again |
+|---|---|---|---|---|---|
+| ss | 0.457% | -2.185% (125 C, 1.4 V) | -0.296% (-40 C, 1.98 V) | 13 | 3 (1.4 V at 27 and 125 C, 1.98 V at 125 C) |
+| ff | 0.435% | -1.339% (-40 C, 1.4 V) | +0.689% (-40 C, 1.98 V) | 12 | 0 |
+
+The CI run of c96f5e8 read trim_residual 0.46% at ss and 0.44% at ff, and freq -2.19% at
+ss, 125 C, 1.4 V. The ss run above was made before the two periods to spare, with a fifth.

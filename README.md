@@ -168,8 +168,8 @@ corners whose factory codes lie in it, at their own supply and at 1.8 V. A group
 no corner's factory code takes the corners of the nearest occupied groups below and above
 it. With the retune the model holds every corner within 0.5% from -40 to 125 C
 (`doc/retune.md`), and the trim bench checks the retuned codes on transistors at -40 and
-125 C (row retune, -0.26 to +0.32% at every corner in the runs of 2026-12-25). The register goes through the stock OpenROAD flow on sky130hd
-(`flow/run.sh`) and has a self-checking testbench around the model and a reset test in
+125 C (row retune, -0.31 to +0.69% at every corner in the CI run of 2026-12-26). The
+register goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) and has a self-checking testbench around the model and a reset test in
 Icarus (`tests/cases/`).
 
 ### Model
@@ -209,8 +209,8 @@ with estimated wire loads.
 | medro_ota | 7,383 | 340 | clean | match | ota_buffer_pm 66.0, 70.4, 62.3 deg at the worse supply (at least 55) |
 | medro_rarray | 86,840 | 800 | clean | match | rarray_vref 0.700 at every corner (0.693 to 0.707) |
 
-These figures are from `signoff run` on each cell's configuration (2026-12-25, and
-2026-12-26 for medro_rarray, SIGNOFF PASS each). The picture below is `doc/medro_core.png`, made by `make layout-png`.
+These figures are from `signoff run` on each cell's configuration in the CI run of
+2026-12-26 (SIGNOFF PASS each). The picture below is `doc/medro_core.png`, made by `make layout-png`.
 
 ![Drawn core](doc/medro_core.png)
 

@@ -218,3 +218,31 @@ the 5 ns cap removed came back:
 
 The CI run of c96f5e8 read trim_residual 0.46% at ss and 0.44% at ff, and freq -2.19% at
 ss, 125 C, 1.4 V. The ss run above was made before the two periods to spare, with a fifth.
+
+### Result
+The CI run of 2026-12-26 on a clean clone of 69a4ecd (8 cores, four simulations at a time)
+took 6163 s and 327.6 core-minutes of CPU, against the 180 core-minutes that CI may spend,
+so the cut is not enough. signoff reported 4703 s for the oscillator's spec check and
+1212 s for its three faults. The benches' own folders give this share of the spec check,
+as the sum of each run folder's time from its first file to its last (the trim bench's
+figure holds the time that its points waited for the factory trim):
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| range | 36 (72 lock runs) | 100 |
+| trim | 18 (37 lock runs) | 63 |
+| supply | 3 | 28 |
+| lock | 3 | 26 |
+| startup | 3 | 25 |
+| osc | 3 | 24 |
+| model | 3 | 17 |
+| jitter | 3 | 14 |
+| cs | 39 | 7 |
+
+The trim bench made 37 lock runs, against 72 or more before, and the range bench made none
+of its runs twice. The fault that reruns the model bench at every corner (divider_miscount) took most of
+the faults' 1212 s, one corner after another. Three ways remain, none of them tried yet:
+settle by the corner's loop time constant (a run at ff settles within 6 us, one at ss needs
+the 10 us), the range bench's two codes of a sample from one warm start that carries the
+sample's own offset, and a cheaper row for the divider fault. The CPU time is listed in
+signoff/pending as ci_cpu.

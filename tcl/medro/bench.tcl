@@ -44,9 +44,9 @@ namespace eval ::medro::bench {
     # growing by supply_tempco each kelvin), and the code 0 capacitance that fits the corner on
     # the design's map (fF)
     variable lockPoints {
-        tt {f_mid 0.955 vctrl 0.819 slope 0.213 tempco -0.00040 supply 0.034 supply_tempco 0.00028 zero 1278}
-        ss {f_mid 0.777 vctrl 0.897 slope 0.272 tempco -0.00044 supply 0.034 supply_tempco 0.00028 zero 1176}
-        ff {f_mid 1.284 vctrl 0.753 slope 0.165 tempco -0.00036 supply 0.034 supply_tempco 0.00028 zero 1372}
+        tt {settle 8 f_mid 0.955 vctrl 0.819 slope 0.213 tempco -0.00040 supply 0.034 supply_tempco 0.00028 zero 1278}
+        ss {settle 10 f_mid 0.777 vctrl 0.897 slope 0.272 tempco -0.00044 supply 0.034 supply_tempco 0.00028 zero 1176}
+        ff {settle 7 f_mid 1.284 vctrl 0.753 slope 0.165 tempco -0.00036 supply 0.034 supply_tempco 0.00028 zero 1372}
     }
 }
 
@@ -309,8 +309,9 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl {}} {stop {}} {count {}
     if {$vctrl eq ""} {
         set vctrl [warm_vctrl $frequency $temp {} $vdd]
     }
+    set settle [dict get [lock_point] settle]
     if {$stop eq ""} {
-        set stop [record $frequency $settleTime $count]
+        set stop [record $frequency $settle $count]
     }
     foreach attempt {1 2} {
         set lines [conditions $code $temp $vdd]
@@ -329,7 +330,7 @@ proc ::medro::bench::lock_run {name code temp vdd {vctrl {}} {stop {}} {count {}
         puts "  code $code, $temp C, $vdd V: [format %.5f [dict get $figures f_mhz]] MHz,\
             spread [format %.3f [dict get $figures spread_pct]] %, drift [format %.3f $drift] %,\
             vctrl [format %.4f [dict get $figures vctrl_v]] V from $vctrl V"
-        if {$drift <= $settledDrift && $start >= 1e-6 * $settleTime} {
+        if {$drift <= $settledDrift && $start >= 1e-6 * $settle} {
             break
         }
 

@@ -30,12 +30,15 @@ $(NETDIR)/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@.tmp && tail -n 1 $@.tmp | grep -q '^\.end$$' || { echo "bad netlist: $@"; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@ && rm -f $(NETDIR)/$*.raw.spice
 
-# Draw the core's cells with Magic's own device generators into build/layout/
+# Draw the core's cells, then the non-overlap generator, with Magic's own device
+# generators into build/layout/
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS ?= medro_bias medro_ota medro_rarray
+LAYOUT_CELLS ?= medro_bias medro_ota medro_rarray medro_nonovl
+CORE_CELLS  := $(filter-out medro_nonovl,$(LAYOUT_CELLS))
 layout:
 	@mkdir -p build/layout
-	LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/medro_core.tcl < /dev/null
+	$(if $(CORE_CELLS),LAYOUT_CELLS="$(CORE_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/medro_core.tcl < /dev/null)
+	$(if $(filter medro_nonovl,$(LAYOUT_CELLS)),magic -dnull -noconsole -rcfile $(MAGICRC) layout/medro_nonovl.tcl < /dev/null)
 
 # Picture of the drawn core for the documents
 layout-png: layout

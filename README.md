@@ -214,6 +214,32 @@ These figures are from `signoff run` on each cell's configuration (2026-12-25, a
 
 ![Drawn core](doc/medro_core.png)
 
+### Drawn non-overlap generator
+
+The non-overlap generator is drawn by its own script, `layout/medro_nonovl.tcl`, which
+`make layout` runs after the core. Each gate is a column of one PMOS over one NMOS, each
+device in its own guard ring, which ties its well or the substrate. The PMOS rings hang
+from the vdd rail at the top and the NMOS rings stand on the vss rail at the bottom, and
+the gates' nets run on third-metal tracks in the channel between the rows. The delay MIMs
+CD1 and CD2 stand beside their slow inverters, below the channel. The schematic's sizes
+are drawn as they stand.
+
+`signoff/medro_nonovl.toml` signs the cell off alone. Its bench (`benches/nonovl_cell.sp`)
+drives osc with a 1 MHz square wave whose edges are those of the relaxation core at each
+corner, loads each phase with the gate charge of the switched-capacitor network's switches,
+and measures the dead time between phi1 and phi2 at half supply on both edges.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| nonovl_dead, schematic (ns, at least 3) | 5.93 | 12.33 | 4.80 |
+| nonovl_dead, extracted (ns, at least 3) | 6.75 | 14.13 | 5.50 |
+
+The cell is 58.6 by 16.9 um (989 um2) with 69 fF of extracted wiring, clean in Magic's
+and KLayout's DRC and matched in netgen LVS (`signoff run signoff/medro_nonovl.toml`,
+SIGNOFF PASS, 2026-12-26, and `signoff sim ... --schematic` at each corner for the
+schematic figures). The cell has no layout key in `signoff/medro.toml` yet, so the
+oscillator's benches still simulate its schematic.
+
 ## Results
 
 `doc/datasheet.md` is the user's guide. It lists every row at every corner, each figure
@@ -240,7 +266,7 @@ Run the tests of the measurement code:
     make test
 
 `make run CORNER=ss` runs another corner of `signoff/medro.limits.toml`. `make layout`
-draws the core into `build/layout/`, `make layout-png` redraws `doc/medro_core.png`, and
+draws the core and the non-overlap generator into `build/layout/`, `make layout-png` redraws `doc/medro_core.png`, and
 `make crossings` runs each block's shortest bench at the crossings, and the range and
 trim benches at the dies whose passives lie against their transistors, and writes
 `doc/crossings.md`. `make sweep` writes `doc/sweep.md`, the locked frequency at code 100000
@@ -276,7 +302,7 @@ everything it ran, in core-minutes.
 | relax | deck: the core alone at several vctrl levels (no row) | f_mhz, k_mhz_per_v, dead_ns |
 | midcode | command in benches/sweep.toml: one lock run at code 100000, 27 C and 1.8 V (no row) | f_mhz, vctrl_v |
 | sigma, vx_level, vx_gain | commands in benches/sigma.toml: the frequency's mismatch by source (no row) | f_SOURCE_mhz, offset_SOURCE_uv, vref_SOURCE_mv |
-| ota_buffer, bias_cell, rarray_ratio | decks of the drawn cells' own configurations | pm_deg, t_start_us, vref_ratio |
+| ota_buffer, bias_cell, rarray_ratio, nonovl_cell | decks of the drawn cells' own configurations | pm_deg, t_start_us, vref_ratio, dead_ns |
 
 The trim search runs code 32 from a warm start, predicts the code from the segment table
 and the corner's own code-0 capacitance, and confirms it, usually in two lock runs. A lock

@@ -229,6 +229,12 @@ signoff/medro_rarray.toml` on 2026-12-26 for the redrawn array (SIGNOFF PASS for
 cell's own configuration, with Magic and KLayout DRC clean and netgen LVS matched). The
 wiring of the array is the sum of its extracted capacitors.
 
+The non-overlap generator is also drawn, by `layout/medro_nonovl.tcl`, and signed off alone
+by `signoff/medro_nonovl.toml`: 989 um2, 69 fF of wiring, and a dead time between phi1 and
+phi2 of 6.75, 14.13 and 5.50 ns at tt, ss and ff on the extracted cell (at least 3 ns;
+`signoff run` of 2026-12-26, SIGNOFF PASS). The oscillator's rows below still simulate its
+schematic.
+
 ![Drawn core](medro_core.png)
 
 ## Results

@@ -25,10 +25,11 @@ namespace eval ::medro::bench {
     # Polls, a second apart, that a point of the trim bench waits for its corner's factory trim
     variable factoryPolls 3600
 
-    # Lock runs: periods averaged, and time left for the loop to settle before them (us). Cut
-    # short to 10 us and 4 periods, the 132 lock records of the trim and range benches in the
-    # sign-off run of c96f5e8 (2026-12-26) read within 0.02% rms of their 8-period figures, and
-    # within 0.15% at worst (the point runs of ss at 1.4 V).
+    # Lock runs: periods averaged, and the settling time of the supply bench's runs and of a
+    # record's default length (us). Lock runs settle for their lock point's time. Cut short to
+    # 10 us and 4 periods, the 132 lock records of the trim and range benches in the sign-off
+    # run of c96f5e8 (2026-12-26) read within 0.02% rms of their 8-period figures, and within
+    # 0.15% at worst (the point runs of ss at 1.4 V).
     variable runCount 4
     variable settleTime 10
 
@@ -39,7 +40,8 @@ namespace eval ::medro::bench {
     variable retrySettleTime 25
 
     # Lock points of the extracted core at 27 C and 1.8 V by process corner, for warm starts
-    # and the first code guess: frequency at the mid code (MHz), vctrl at 1.00 MHz (V), the
+    # and the first code guess: the lock run's settling time (us, by the loop's time constant
+    # of 1.7, 3.8 and 1.0 us), frequency at the mid code (MHz), vctrl at 1.00 MHz (V), the
     # change of vctrl with frequency (V/MHz), with temperature (V/K) and with the supply (V/V,
     # growing by supply_tempco each kelvin), and the code 0 capacitance that fits the corner on
     # the design's map (fF)

@@ -23,5 +23,4 @@ The drift check reruns a record above 0.05%, so ss keeps 10 us.
 
 The records are 12% shorter at tt and 19% shorter at ff, about a tenth of the lock runs'
 time over the three corners. The CPU time of those runs could not be compared, because
-other simulations ran beside them. This is not enough for 180 core-minutes, and it is not
-merged.
+other simulations ran beside them. It is kept, and it is not enough for 180 core-minutes.

@@ -306,7 +306,7 @@ everything it ran, in core-minutes.
 
 The trim search runs code 32 from a warm start, predicts the code from the segment table
 and the corner's own code-0 capacitance, and confirms it, usually in two lock runs. A lock
-run settles for 10 us and averages 4 periods. The trim bench trims each corner once: the
+run settles for 8 us at tt, 10 us at ss and 7 us at ff, and averages 4 periods. The trim bench trims each corner once: the
 first of the corner's six points to start runs the search, and the others read its record
 from the bench's folder and name the point that made it. The supply, startup and lock
 benches run their own searches. residual_pct is the larger of the error at the chosen code and half the larger step to its

@@ -241,8 +241,9 @@ figure holds the time that its points waited for the factory trim):
 
 The trim bench made 37 lock runs, against 72 or more before, and the range bench made none
 of its runs twice. The fault that reruns the model bench at every corner (divider_miscount) took most of
-the faults' 1212 s, one corner after another. Three ways remain, none of them tried yet:
-settle by the corner's loop time constant (a run at ff settles within 6 us, one at ss needs
-the 10 us), the range bench's two codes of a sample from one warm start that carries the
-sample's own offset, and a cheaper row for the divider fault. The CPU time is listed in
+the faults' 1212 s, one corner after another. Lock runs now settle by the corner's loop
+time constant, 8 us at tt, 10 us at ss and 7 us at ff (doc/attempts/ci_time_1.md), which
+shortens the records by about a tenth. Two ways remain untried: the range bench's two
+codes of a sample from one warm start that carries the sample's own offset, and a cheaper
+row for the divider fault. The CPU time is listed in
 signoff/pending as ci_cpu.

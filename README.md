@@ -266,19 +266,19 @@ Run the tests of the measurement code:
     make test
 
 `make run CORNER=ss` runs another corner of `signoff/medro.limits.toml`. `make layout`
-draws the core and the non-overlap generator into `build/layout/`, `make layout-png` redraws `doc/medro_core.png`, and
-`make crossings` runs each block's shortest bench at the crossings, and the range and
-trim benches at the dies whose passives lie against their transistors, and writes
-`doc/crossings.md`. `make sweep` writes `doc/sweep.md`, the locked frequency at code 100000
-at every transistor corner with the passives held, and `make sigma` the mismatch by source
-(`doc/sigma.md`). `make model` checks the model in Icarus against Verilator, `make records`
-rewrites the model's parameters and long records, `make retune` regenerates the retune
-table, `make logic` and `make flow` run the trim register's testbenches and its flow, and
-`make plots` redraws `doc/plots/` from recorded runs (it needs rsvg-convert from the
-librsvg2-bin package). CI (`.ci/run`) builds every netlist and layout from source, runs
-`make test`, runs `signoff run` on each configuration in `signoff/` with at most four
-simulations at a time, and prints `signoff/pending`, its own elapsed time and the CPU time of
-everything it ran, in core-minutes.
+draws the core and the non-overlap generator into `build/layout/`, `make layout-png`
+redraws `doc/medro_core.png`, and `make crossings` runs each block's shortest bench at the
+crossings, and the range and trim benches at the dies whose passives lie against their
+transistors, and writes `doc/crossings.md`. `make sweep` writes `doc/sweep.md`, the locked
+frequency at code 100000 at every transistor corner with the passives held, and `make
+sigma` the mismatch by source (`doc/sigma.md`). `make model` checks the model in Icarus
+against Verilator, `make records` rewrites the model's parameters and long records, `make
+retune` regenerates the retune table, `make logic` and `make flow` run the trim register's
+testbenches and its flow, and `make plots` redraws `doc/plots/` from recorded runs (it
+needs rsvg-convert from the librsvg2-bin package). CI (`.ci/run`) builds every netlist and
+layout from source, runs `make test`, runs `signoff run` on each configuration in
+`signoff/` with at most four simulations at a time, and prints `signoff/pending`, its own
+elapsed time and the CPU time of everything it ran, in core-minutes.
 
 ## Benches
 
@@ -306,15 +306,16 @@ everything it ran, in core-minutes.
 
 The trim search runs code 32 from a warm start, predicts the code from the segment table
 and the corner's own code-0 capacitance, and confirms it, usually in two lock runs. A lock
-run settles for 8 us at tt, 10 us at ss and 7 us at ff, and averages 4 periods. The trim bench trims each corner once: the
-first of the corner's six points to start runs the search, and the others read its record
-from the bench's folder and name the point that made it. The supply, startup and lock
-benches run their own searches. residual_pct is the larger of the error at the chosen code and half the larger step to its
-neighbours, so it bounds every die that lands on that code. The lock runs use the KLU solver
-and start the relaxation core halfway up its ramp (see the design failure note on sign-off
-time). The jitter figure is an estimate from .noise, because ngspice has no periodic noise
-analysis. The Schmitt trigger's noise is taken with its feedback held at each threshold and
-referred to its input by its gain there.
+run settles for 8 us at tt, 10 us at ss and 7 us at ff, and averages 4 periods. The trim
+bench trims each corner once: the first of the corner's six points to start runs the
+search, and the others read its record from the bench's folder and name the point that
+made it. The supply, startup and lock benches run their own searches. residual_pct is the
+larger of the error at the chosen code and half the larger step to its neighbours, so it
+bounds every die that lands on that code. The lock runs use the KLU solver and start the
+relaxation core halfway up its ramp (see the design failure note on sign-off time). The
+jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+The Schmitt trigger's noise is taken with its feedback held at each threshold and referred
+to its input by its gain there.
 
 ## Open items
 

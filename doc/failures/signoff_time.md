@@ -247,3 +247,6 @@ shortens the records by about a tenth. Two ways remain untried: the range bench'
 codes of a sample from one warm start that carries the sample's own offset, and a cheaper
 row for the divider fault. The CPU time is listed in
 signoff/pending as ci_cpu.
+
+With the settling by corner and the non-overlap generator's own configuration added, the CI
+run of 2026-12-26 on a clean clone of 9704ca7 took 6249 s and 324.5 core-minutes.

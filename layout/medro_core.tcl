@@ -6,20 +6,6 @@ file mkdir $outdir
 
 source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
-# Draw a generator's device in a cell of its own and place its centre on (x, y).
-# A cell already drawn under that name is placed again.
-proc place {name type params x y} {
-    set cell ${::top}_$name
-    if {[lsearch [cellname list allcells] $cell] < 0} {
-        cellname create $cell
-        pushstack $cell
-        sky130::${type}_draw $params
-        popstack
-    }
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
-}
-
 # Place one generated MOSFET centred on (x, y) and return its terminal geometry.
 # The generator puts the first finger's drain on the left, so even columns are
 # drains and odd columns sources. Its guard ring gets first metal on the sides

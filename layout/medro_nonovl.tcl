@@ -8,17 +8,6 @@ source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
 proc ongrid {v} { expr {round($v * 200.0) / 200.0} }
 
-# Draw a generator's device in a cell of its own and place its centre on (x, y)
-proc place {name type params x y} {
-    set cell ${::top}_$name
-    cellname create $cell
-    pushstack $cell
-    sky130::${type}_draw $params
-    popstack
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
-}
-
 # Half height of a MOSFET's guard ring, bar centre to bar centre, with its gate contact
 # on one side only
 proc ringhalf {type w} {

@@ -220,3 +220,9 @@ that covers each case.
        the row die_range in signoff/medro_dies.toml for the die it covers, and the dies
        left out in signoff/pending
 
+   * - 27
+     - The retune is checked on transistors at -40 and 125 C only; near -30 C, where group
+       0's entry is 0, the slow corner runs over 1% low.
+     - Misses freq_tight between bins
+     - None; documents say so
+     - Not covered

@@ -425,6 +425,50 @@ proc ::medro::retune::wrap {text} {
     join $lines \n
 }
 
+# The block that each cell's sources in xschem/ and spice/ describe, for the report
+namespace eval ::medro::retune {
+    variable blocks {
+        medro_bias "the bias" medro_ota "the OTA" medro_rarray "the resistor array"
+        medro_sc "the trim DAC" medro_relax "the relaxation core"
+        medro_nonovl "the non-overlap generator" medro_buf "the output buffer"
+        medro_core "the core" medro_osc "the oscillator"
+    }
+}
+
+# Commit of the model's parameter files, or empty where git cannot tell
+proc ::medro::retune::params_commit {} {
+    variable root
+    if {[catch {exec git -C $root log -1 --format=%h -- model/params} commit]} {
+        return {}
+    }
+    return $commit
+}
+
+# Blocks whose sources differ between a commit and the working tree
+proc ::medro::retune::changed_blocks {commit} {
+    variable root
+    variable blocks
+    set files [exec git -C $root diff --name-only $commit -- xschem spice]
+    set cells [lsort -unique [lmap file [split $files \n] {
+        expr {$file eq {} ? [continue] : [file rootname [file tail $file]]}}]]
+    lmap cell $cells {expr {[dict exists $blocks $cell] ? [dict get $blocks $cell] : $cell}}
+}
+
+# The report's first sentence where the design's sources have changed since the parameter
+# files were written: the figures are then the model's of the earlier design
+proc ::medro::retune::scope {} {
+    set commit [params_commit]
+    if {$commit eq {}} {
+        return {}
+    }
+    set changed [changed_blocks $commit]
+    if {[llength $changed] == 0} {
+        return {}
+    }
+    return "The figures of this page are the model's for the design before [names $changed]\
+        changed, and they do not describe the current design."
+}
+
 # Where the model's parameters came from, for the report
 proc ::medro::retune::provenance {corners} {
     variable root
@@ -438,7 +482,8 @@ proc ::medro::retune::provenance {corners} {
         }
     }
     set text ""
-    if {![catch {exec git -C $root log -1 --format=%h -- model/params} commit] && $commit ne {}} {
+    set commit [params_commit]
+    if {$commit ne {}} {
         set text "The parameter files are those of commit $commit. "
     }
     if {[llength $provisional] > 0} {
@@ -494,8 +539,18 @@ proc ::medro::retune::write_report {path summary factories trimmed table groups 
     set filled [join [concat [list "[names $pairs], the corners whose factory codes they hold."] \
         $empty] " "]
     set verdict [expr {abs([worst $worstWith]) <= 1.0
-        ? "With the retune, every corner holds within 1% at all three supplies."
-        : "With the retune, the worst error is [format %+.2f [worst $worstWith]]%, over the 1% aim."}]
+        ? "In the model, with the retune, every corner holds within 1% at all three supplies."
+        : "In the model, with the retune, the worst error is [format %+.2f [worst $worstWith]]%,\
+            over the 1% aim."}]
+
+    # A finding on transistors, not on the model: with the table of 2026-12-25 the slow
+    # corner's factory code lies in group 0, whose entry for -29 C is 0, and near -30 C the
+    # retuned frequency is more than 1% low. A new table needs it checked again on
+    # transistors.
+    set cold [expr {[dict exists $factories ss] && [group [dict get $factories ss]] == 0
+        && [lindex $table 1] == 0
+        ? "On transistors, at the slow corner near -30 C, where group 0's entry is 0, the\
+            retuned frequency is more than 1% low." : ""}]
     set limits {}
     dict for {corner code} $factories {
         if {$code == 0 || $code == 63} {
@@ -524,10 +579,10 @@ writes `model/retune.txt`, which lists the same table for the transistor check."
 
 ## Results
 
-[wrap "$verdict The figures below come from the model, run by `make retune` on $date, in 5 C
-steps from -40 to 125 C at 1.4, 1.8 and 1.98 V, with the code that the radio sends at each
-temperature taken as the nearest bin, so they include the temperatures between the bins.
-Each corner is retuned with the row of its own factory code's group.
+[wrap "[scope] $verdict $cold The figures below come from the model, run by `make retune`
+on $date, in 5 C steps from -40 to 125 C at 1.4, 1.8 and 1.98 V, with the code that the
+radio sends at each temperature taken as the nearest bin, so they include the temperatures
+between the bins. Each corner is retuned with the row of its own factory code's group.
 [provenance [dict keys $factories]] The records for plotting are in
 `doc/records/retune_CORNER.csv`."]
 

@@ -142,9 +142,9 @@ factory code 60 (trim bench, extracted core, the clean-clone CI run of c96f5e8 o
 2026-12-26). The model reads the drift at the high codes at ff, 125 C about 1.2% too low
 (design failure note on the retune at the hot fast corner), so the earlier table stays. In
 that run the retuned codes of the other corners and ends read -0.36 to +0.69%. The row
-retune holds the error to 1%. With this table ff at 125 C takes code 59 and reads +0.56%
-at 1.4 V and +0.31% at 1.98 V (trim bench, extracted core, `signoff sim` at ff,
-2026-12-26).
+retune holds the error to 1% at -40 and 125 C. With this table ff at 125 C takes code 59
+and reads +0.56% at 1.4 V and +0.31% at 1.98 V (trim bench, extracted core, `signoff sim`
+at ff, 2026-12-26).
 
 ## Error budget
 
@@ -287,7 +287,7 @@ without failing on it, and `signoff/pending` lists the other two with their reas
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| freq_tight (stretch) | within 1% | -2.27% at ss, 125 C, 1.4 V | the resistor pair's TC2 curvature with the factory code alone; the retune (row retune) holds it within 0.69% |
+| freq_tight (stretch) | within 1% | -2.27% at ss, 125 C, 1.4 V | the resistor pair's TC2 curvature with the factory code alone; the retune (row retune) holds it within 0.69% at -40 and 125 C, but not in between: at the slow corner near -30 C it misses 1% |
 | cs_span | at least 1.70 | 1.682 at ff | the kit's cap corners move the small trim units more than the fixed plate; out of reach after three attempts |
 | cs_step_max | at most 0.9% | 0.998% at ss | the steps are held to the 1.0% that trim_residual allows, for the widest span; out of reach after three attempts |
 

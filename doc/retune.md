@@ -13,12 +13,15 @@ writes `model/retune.txt`, which lists the same table for the transistor check.
 
 ## Results
 
-With the retune, every corner holds within 1% at all three supplies. The figures below come
-from the model, run by `make retune` on 2026-12-25, in 5 C steps from -40 to 125 C at 1.4,
-1.8 and 1.98 V, with the code that the radio sends at each temperature taken as the nearest
-bin, so they include the temperatures between the bins. Each corner is retuned with the row
-of its own factory code's group. The parameter files are those of commit f823618. The
-records for plotting are in `doc/records/retune_CORNER.csv`.
+The figures of this page are the model's for the design before the resistor array and the
+trim DAC changed, and they do not describe the current design. In the model, with the
+retune, every corner holds within 1% at all three supplies. On transistors, at the slow
+corner near -30 C, where group 0's entry is 0, the retuned frequency is more than 1% low.
+The figures below come from the model, run by `make retune` on 2026-12-25, in 5 C steps from
+-40 to 125 C at 1.4, 1.8 and 1.98 V, with the code that the radio sends at each temperature
+taken as the nearest bin, so they include the temperatures between the bins. Each corner is
+retuned with the row of its own factory code's group. The parameter files are those of
+commit f823618. The records for plotting are in `doc/records/retune_CORNER.csv`.
 
 | Corner | Factory code | Group | Supply (V) | Worst error without retune (%) | Worst error with retune (%) |
 |---|---|---|---|---|---|

@@ -455,9 +455,8 @@ proc ::medro::retune::changed_blocks {commit} {
 }
 
 # The report's first sentence where the design's sources have changed since the parameter
-# files were written: the figures are then the model's of the earlier design
-proc ::medro::retune::scope {} {
-    set commit [params_commit]
+# files' commit: the figures are then the model's of the earlier design
+proc ::medro::retune::scope {commit} {
     if {$commit eq {}} {
         return {}
     }
@@ -469,8 +468,8 @@ proc ::medro::retune::scope {} {
         changed, and they do not describe the current design."
 }
 
-# Where the model's parameters came from, for the report
-proc ::medro::retune::provenance {corners} {
+# Where the model's parameters came from, for the report, with the parameter files' commit
+proc ::medro::retune::provenance {corners commit} {
     variable root
     set provisional {}
     foreach corner $corners {
@@ -482,7 +481,6 @@ proc ::medro::retune::provenance {corners} {
         }
     }
     set text ""
-    set commit [params_commit]
     if {$commit ne {}} {
         set text "The parameter files are those of commit $commit. "
     }
@@ -548,7 +546,7 @@ proc ::medro::retune::write_report {path summary factories trimmed table groups 
     # retuned frequency is more than 1% low. A new table needs it checked again on
     # transistors.
     set cold [expr {[dict exists $factories ss] && [group [dict get $factories ss]] == 0
-        && [lindex $table 1] == 0
+        && [correction $table [dict get $factories ss] [bin_temp 1]] == 0
         ? "On transistors, at the slow corner near -30 C, where group 0's entry is 0, the\
             retuned frequency is more than 1% low." : ""}]
     set limits {}
@@ -562,6 +560,7 @@ proc ::medro::retune::write_report {path summary factories trimmed table groups 
         }
     }
     set limits [join $limits " "]
+    set commit [params_commit]
 
     set channel [open $path w]
     puts $channel "# Temperature retune
@@ -579,11 +578,11 @@ writes `model/retune.txt`, which lists the same table for the transistor check."
 
 ## Results
 
-[wrap "[scope] $verdict $cold The figures below come from the model, run by `make retune`
+[wrap "[scope $commit] $verdict $cold The figures below come from the model, run by `make retune`
 on $date, in 5 C steps from -40 to 125 C at 1.4, 1.8 and 1.98 V, with the code that the
 radio sends at each temperature taken as the nearest bin, so they include the temperatures
 between the bins. Each corner is retuned with the row of its own factory code's group.
-[provenance [dict keys $factories]] The records for plotting are in
+[provenance [dict keys $factories] $commit] The records for plotting are in
 `doc/records/retune_CORNER.csv`."]
 
 | Corner | Factory code | Group | Supply (V) | Worst error without retune (%) | Worst error with retune (%) |

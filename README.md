@@ -167,10 +167,10 @@ pins change only on a clock edge. The table is generated from the real-number mo
 corners whose factory codes lie in it, at their own supply and at 1.8 V. A group that holds
 no corner's factory code takes the corners of the nearest occupied groups below and above
 it; `doc/retune.md` lists the table. The trim bench checks the retuned codes on transistors
-at -40 and 125 C only (row retune, -0.31 to +0.69% at every corner in the CI run of
-2026-12-26). Between those ends the retune does not hold every corner within 1%: at the slow
-corner near -30 C, where group 0's entry is 0, the retuned frequency is more than 1% low. The
-register goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) and has a self-checking testbench around the model and a reset test in
+at -40 and 125 C only (row retune, -0.31 to +0.69% at every corner on the extracted core
+with the other cells from schematics, CI run of 2026-12-26). Between those ends the retune
+does not hold every corner within 1%: at the slow corner near -30 C, where group 0's entry
+is 0, the retuned frequency is more than 1% low. The register goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) and has a self-checking testbench around the model and a reset test in
 Icarus (`tests/cases/`).
 
 ### Model
